@@ -54,7 +54,7 @@ XSEQ clk32 pd 0 ready_alone vlogic 0 alyto_seq
 CLDS ready_alone 0 10f
 
 .save i(vdd) i(vlogic)
-.tran 20p {tstop}
+.tran 0.5n {tstop}
 .meas tran idd_avg avg i(vdd) from={tfrom} to={tstop}
 .meas tran ilogic_avg avg i(vlogic) from={tfrom} to={tstop}
 .meas tran idd_ua param='-idd_avg*1e6'
