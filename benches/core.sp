@@ -1,38 +1,16 @@
 Alyto core in its tank, loaded by the buffer and divider
 .include ../ip/spiral.sp
-.param code=16 trel=10n tstop=230n tsettle=170n
-.param iseed=1u
-.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
+.include drive.sp
+.param code=16 iref=20u iseed=12.5u trel=10n tstop=230n tsettle=170n
 
-* SUPPLIES
-VDD vdd 0 {vdd}
-VREF vref 0 {vdd}
-
-* REFERENCE
-* The 20 uA reference is a kit pfet mirror on the macro's supply; its diode side has a supply of its own.
-IREF prefd 0 20u
-XPREFD prefd prefd vref vref sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPREFO ibias prefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* CONTROLS
+* POWER DOWN
 VPD pdsrc 0 PWL(0 {vdd} {trel} {vdd} {trel+100p} 0)
 RPD pdsrc pd 50
-VC0 c0src 0 {bit0*vdd}
-VC1 c1src 0 {bit1*vdd}
-VC2 c2src 0 {bit2*vdd}
-VC3 c3src 0 {bit3*vdd}
-VC4 c4src 0 {bit4*vdd}
-RC0 c0src code0 50
-RC1 c1src code1 50
-RC2 c2src code2 50
-RC3 c3src code3 50
-RC4 c4src code4 50
 
 * TANK AND START-UP SEED
 XLP tp vdd 0 spiral
 XLN tn vdd 0 spiral
-ISEED tp tn dc 0 trrandom(2 10p 0 {iseed} 0)
+ISEED tp tn dc 0 trrandom(2 50p 0 {iseed} 0)
 
 * MACRO BLOCKS
 XBIAS ibias pd vbn pdb vdd 0 alyto_bias
@@ -41,9 +19,9 @@ XBUF tp tn pd pdb ckp ckn vdd 0 alyto_buffer
 XDIV ckp ckn pd divi divq act vdd 0 alyto_div2
 
 * OUTPUT LOADS
-XLDI divi 0 0 vdd vdd ldi sky130_fd_sc_hd__inv_1
-XLDQ divq 0 0 vdd vdd ldq sky130_fd_sc_hd__inv_1
-XLDA act 0 0 vdd vdd lda sky130_fd_sc_hd__inv_1
+XLDI divi 0 0 vload vload ldi sky130_fd_sc_hd__inv_1
+XLDQ divq 0 0 vload vload ldq sky130_fd_sc_hd__inv_1
+XLDA act 0 0 vload vload lda sky130_fd_sc_hd__inv_1
 CLDI divi 0 10f
 CLDQ divq 0 10f
 CLDA act 0 10f
@@ -52,22 +30,40 @@ CLDA act 0 10f
 + v(xcore.gate0) v(xcore.gate4) i(vdd)
 .tran 1p {tstop} 0 4p
 
-* DEVICE STRESS
-.meas tran vmax_dg max par('abs(v(tp)-v(tn))') from={tsettle} to={tstop}
-.meas tran vmax_ds max par('max(v(tp),v(tn))-v(xcore.tail)') from={tsettle} to={tstop}
-.meas tran vmax_tail max v(xcore.tail) from={tsettle} to={tstop}
-.meas tran vmax_sw0 max par('max(abs(v(xcore.xbank.x0)-v(xcore.gate0)),abs(v(xcore.xbank.y0)-v(xcore.gate0)))') from={tsettle} to={tstop}
-.meas tran vmax_sw4 max par('max(abs(v(xcore.xbank.x4)-v(xcore.gate4)),abs(v(xcore.xbank.y4)-v(xcore.gate4)))') from={tsettle} to={tstop}
-.meas tran vmax_dev_v param='max(max(vmax_dg,vmax_ds),max(vmax_tail,max(vmax_sw0,vmax_sw4)))'
-
-* SUPPLY
-.meas tran idd_avg avg i(vdd) from={tsettle} to={tstop}
-.meas tran idd_ma param='-idd_avg*1000'
-
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata core.txt v(tp) v(tn)
+
+* DEVICE STRESS
+* Windows are typed out because .control can't read .param values; they match tsettle and tstop.
+let pair_dg = abs(v(tp) - v(tn))
+let pair_ds = v(tp) - v(xcore.tail)
+let pair_sd = v(tn) - v(xcore.tail)
+let switch0x = abs(v(xcore.xbank.x0) - v(xcore.gate0))
+let switch0y = abs(v(xcore.xbank.y0) - v(xcore.gate0))
+let switch4x = abs(v(xcore.xbank.x4) - v(xcore.gate4))
+let switch4y = abs(v(xcore.xbank.y4) - v(xcore.gate4))
+meas tran vmax_dg max pair_dg from=170n to=230n
+meas tran vmax_ds max pair_ds from=170n to=230n
+meas tran vmax_sd max pair_sd from=170n to=230n
+meas tran vmax_tail max v(xcore.tail) from=170n to=230n
+meas tran vmax_sw0x max switch0x from=170n to=230n
+meas tran vmax_sw0y max switch0y from=170n to=230n
+meas tran vmax_sw4x max switch4x from=170n to=230n
+meas tran vmax_sw4y max switch4y from=170n to=230n
+let vmax_dev_v = vecmax(vmax_dg)
+foreach part vmax_ds vmax_sd vmax_tail vmax_sw0x vmax_sw0y vmax_sw4x vmax_sw4y
+  if $part > vmax_dev_v
+    let vmax_dev_v = $part
+  end
+end
+print vmax_dev_v
+
+* SUPPLY
+meas tran idd_avg avg i(vdd) from=170n to=230n
+let idd_ma = -idd_avg * 1000
+print idd_ma
 .endc
 .end

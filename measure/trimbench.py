@@ -19,7 +19,8 @@ def simulate(code, folder, header, netlist):
     """One run of the core bench at a code, in the run folder; returns the frequency in Hz."""
     lines = (ROOT / "benches/core.sp").read_text().split("\n")[1:]
     body = "\n".join(line for line in lines if line.strip().lower() != ".end")
-    body = body.replace(".include ../", f".include {ROOT}/").replace("wrdata core.txt", f"wrdata core_{code}.txt")
+    body = re.sub(r"(?m)^\.include (?!/)(\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", body)
+    body = body.replace("wrdata core.txt", f"wrdata core_{code}.txt")
     deck = folder / f"trim_{code}.sp"
     deck.write_text(f"* trim run at code {code}\n.include {header}\n.include {netlist}\n{body}\n.param code={code}\n.end\n")
     log = folder / f"trim_{code}.log"

@@ -1,0 +1,51 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed and simulated, with its cause and the fix.
+Figures are from schematic runs at the corner named.
+
+Core
+----
+
+- **Half-supply reference sat at 0.56 V.** A stack of four long pfet diodes was meant to hold the
+  off bank bias near VDD/2. Its femtoamp-to-picoamp current was below the leakage of the bias-line
+  switches. We replaced it with an nfet stack whose upper two devices are stronger to offset their
+  body effect. The node now sits at 0.81 V (tt), 0.92 V (ff) and 0.75 V (slow_hot).
+- **Code 0 ran at 3.02 GHz with a 120 um pair.** The pair is most of the fixed tank capacitance and
+  was too small. A 176 um pair brings code 0 to 2.735 GHz at tt.
+- **Code 31 swung 1.47 V with the planned 1.0 to 1.96 mA tail.** The bank's on-state Q came out at
+  45 rather than the 25 that was budgeted, so the tank's parallel resistance at code 31 is higher
+  than planned. The tail was cut to 90 base fingers and a 2-finger LSB (0.94 to 1.58 mA), which holds
+  the amplitude between 1.10 and 1.28 V at every code and corner that was run.
+- **On bank switches saw 2.034 V at fast_hot, code 31.** The tank's common-mode ripple at twice the
+  oscillation frequency (about 85 mV) reaches the switch channels through Cu while the gate is held
+  at VDD = 1.98 V. A 20 kohm res_high_po between the bit driver and the bank gates lets the gate
+  follow, which brought it to 2.009 V. Longer gate resistors, a 2 pF tail capacitor, isolating the
+  tail mirror and a w=6 l=0.3 switch did not bring it under 1.98 V. The row stays open.
+
+Benches
+-------
+
+- **Start-up seed 10 times too small in the full bench.** The seed current had been sized on a bench
+  with the core alone. Sized again on the core bench, with the buffer and divider on the tank and the
+  seed's step at 50 ps, 12.5 uA rms gives 100 uV rms differential in the quiet tank.
+- **ngspice rejected `all` as a vector name** in a `.control` block. It is reserved. The vector was
+  renamed.
+- **`.meas` with `par()` found no vector** in the core bench, because `.save` keeps only named nodes
+  and the expression's internal vectors are not among them. The stress measures were moved into
+  `.control`, where they work on saved vectors.
+
+Sequencer
+---------
+
+- **vlnggen wrote its library as `.so`.** It takes the output name only from a source ending in `.v`.
+  It now runs in a fresh folder and the library is renamed.
+- **Yosys reported READY undriven.** The kit cells were unknown black boxes until the Liberty was read
+  with `read_liberty -lib` before synthesis.
+- **One PD inverter per flop.** The flop mapping inverted the reset at every flop (11 `clkinv`). An
+  `opt` pass after `dfflibmap` shares one.
+- **The clock gate switched in power-down.** ABC chose `nor2b_1` for the CLK32 gate, whose internal
+  inverter toggles at 32 MHz with PD asserted: 0.118 uA at ff, 85 C, 1.98 V. `nor2b` is excluded from
+  mapping and the build fails unless CLK32 enters only `and2` cells. The netlist then draws 0.0064 uA.
+- **The power-down deck took two minutes.** ngspice caps its step at the print step (20 ps). A 0.5 ns
+  step brings it to about 20 s.
