@@ -1,7 +1,7 @@
 Alyto core in its tank, loaded by the buffer and divider
 .include ../ip/spiral.sp
 .include drive.sp
-.param code=16 iref=20u iseed=12.5u trel=10n tstop=230n tsettle=170n
+.param code=16 iref=20u iseed=12.5u trel=10n tstop=150n tsettle=100n
 
 * POWER DOWN
 VPD pdsrc 0 PWL(0 {vdd} {trel} {vdd} {trel+100p} 0)
@@ -45,14 +45,14 @@ let switch0x = abs(v(xcore.xbank.x0) - v(xcore.gate0))
 let switch0y = abs(v(xcore.xbank.y0) - v(xcore.gate0))
 let switch4x = abs(v(xcore.xbank.x4) - v(xcore.gate4))
 let switch4y = abs(v(xcore.xbank.y4) - v(xcore.gate4))
-meas tran vmax_dg max pair_dg from=170n to=230n
-meas tran vmax_ds max pair_ds from=170n to=230n
-meas tran vmax_sd max pair_sd from=170n to=230n
-meas tran vmax_tail max v(xcore.tail) from=170n to=230n
-meas tran vmax_sw0x max switch0x from=170n to=230n
-meas tran vmax_sw0y max switch0y from=170n to=230n
-meas tran vmax_sw4x max switch4x from=170n to=230n
-meas tran vmax_sw4y max switch4y from=170n to=230n
+meas tran vmax_dg max pair_dg from=100n to=150n
+meas tran vmax_ds max pair_ds from=100n to=150n
+meas tran vmax_sd max pair_sd from=100n to=150n
+meas tran vmax_tail max v(xcore.tail) from=100n to=150n
+meas tran vmax_sw0x max switch0x from=100n to=150n
+meas tran vmax_sw0y max switch0y from=100n to=150n
+meas tran vmax_sw4x max switch4x from=100n to=150n
+meas tran vmax_sw4y max switch4y from=100n to=150n
 let vmax_dev_v = vecmax(vmax_dg)
 foreach part vmax_ds vmax_sd vmax_tail vmax_sw0x vmax_sw0y vmax_sw4x vmax_sw4y
   if $part > vmax_dev_v
@@ -62,7 +62,7 @@ end
 print vmax_dev_v
 
 * SUPPLY
-meas tran idd_avg avg i(vdd) from=170n to=230n
+meas tran idd_avg avg i(vdd) from=100n to=150n
 let idd_ma = -idd_avg * 1000
 print idd_ma
 .endc

@@ -3,12 +3,12 @@ Alyto woken by its sequencer, released after and before a CLK32 edge
 .include seq_cosim.sp
 .include drive.sp
 .include loads.sp
-.param code=16 iref=20u iseed=12.5u tstop=740n
-.param trel1=5.6n tup=330n trel2=410.65n
+.param code=16 iref=20u iseed=12.5u tstop=536n
+.param trel1=5.6n tup=256n trel2=285.65n
 
 * CONTROLS
 * CLK32 rises at 5 ns and every 31.25 ns after. The first release comes 0.6 ns after an edge,
-* the second 0.6 ns before one (411.25 ns).
+* the second 0.6 ns before one (286.25 ns).
 VCLK clksrc 0 PULSE(0 {vdd} 5n 100p 100p 15.525n 31.25n)
 RCLK clksrc clk32 50
 VPD pdsrc 0 PWL(0 {vdd} {trel1} {vdd} {trel1+100p} 0 {tup} 0 {tup+100p} {vdd} {trel2} {vdd} {trel2+100p} 0)
@@ -23,7 +23,7 @@ ISEED tp tn dc 0 trrandom(2 50p 0 {iseed} 0)
 
 * ACTIVE POWER
 * Taken after READY in the second wake-up.
-.meas tran idd_active avg i(vdd) from={trel2+260n} to={tstop}
+.meas tran idd_active avg i(vdd) from={trel2+225n} to={tstop}
 .meas tran power_mw param='-idd_active*vdd*1000'
 
 .control
