@@ -9,7 +9,7 @@ DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *nor2b*
 SEQ_RTL := rtl/alyto_seq.sv
 COSIM_RTL := $(SEQ_RTL) rtl/alyto_seq_cosim.sv
 
-.PHONY: all build venv main test seq cosim cells clean
+.PHONY: all build venv main test sweep seq cosim cells clean
 
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
@@ -79,3 +79,9 @@ $(SEQ_BUILD)/alyto_seq_cells.spice: $(SEQ_BUILD)/alyto_seq.json tools/cells_spic
 
 clean:
 	rm -rf $(SEQ_BUILD)
+
+# RECORDED SWEEP
+# The 32-code curve at the corners that set the step near 2.44 GHz, about 12 minutes on 8 cores.
+sweep: build
+	mkdir -p runs
+	python3 tools/sweep.py tt slow_hot fast_hot | tee runs/core_sweep.txt
