@@ -81,7 +81,11 @@ clean:
 	rm -rf $(SEQ_BUILD)
 
 # RECORDED SWEEP
-# The 32-code curve at the corners that set the step near 2.44 GHz, about 12 minutes on 8 cores.
+# The 32-code curve at the corners that set the step near 2.44 GHz, about 25 minutes on 8 cores.
 sweep: build
 	mkdir -p runs
-	python3 tools/sweep.py tt slow_hot fast_hot | tee runs/core_sweep.txt
+	python3 tools/sweep.py tt slow_hot fast_hot slow_cold | tee runs/core_sweep.txt
+
+# The trim's typical code shape, from the recorded sweep.
+measure/trim_shape.csv: runs/core_sweep.csv tools/trim_shape.py
+	$(PYTHON) tools/trim_shape.py

@@ -21,15 +21,10 @@ ISEED tp tn dc 0 trrandom(2 50p 0 {iseed} 0)
 .save v(tp) v(tn) v(ready) v(divi) v(ckp) i(vdd)
 .tran 1p {tstop} 0 4p
 
-* ACTIVE POWER
-* Taken after READY in the second wake-up.
-.meas tran idd_active avg i(vdd) from={trel2+225n} to={tstop}
-.meas tran power_mw param='-idd_active*vdd*1000'
-
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(tp) v(tn) v(ready) v(divi) v(ckp)
+wrdata wake.txt v(tp) v(tn) v(ready) v(divi) v(ckp) i(vdd)
 .endc
 .end

@@ -23,6 +23,20 @@ Core
   follow, which brought it to 2.009 V. Longer gate resistors, a 2 pF tail capacitor, isolating the
   tail mirror and a w=6 l=0.3 switch did not bring it under 1.98 V. The row stays open.
 
+- **Half the tail current at slow_cold.** The first bias block carried the 20 uA reference through
+  a series nfet into the mirror diode. Its source sat at VBN (about 0.8 V), so at ss, -40 C and
+  1.62 V its VGS was short of the body-raised threshold and the diode starved. The amplitude fell to
+  0.53 V at code 31 (run: `signoff run`, core bench, schematic) and READY never rose. The switch now
+  closes the diode's gate loop (drain on IBIAS, gate on VBN through an nfet and pfet pass gate), so
+  no current flows through it once VBN has settled. Code 16 at slow_cold then swings 1.10 V.
+- **Power-down current of 1.36 uA at fast_hot.** The bit drivers' and bias inverter's pfets were
+  0.15 um long and sit off with the whole supply across them in power-down. At ff and 85 C the kit's
+  0.15 um pfet leaks about 57 nA per um against 1.4 nA per um at 0.18 um. Every such pfet is now
+  0.18 um long, and the pd bench reads 0.063 uA.
+- **Bank Q of 23.8 at slow_hot, code 16.** The on-state switch resistance rises at ss, 85 C and
+  1.62 V. The unit switch was widened from 3 to 4 um, which gives Q 36 there and raises the off-to-on
+  ratio from 0.19 to 0.21 (0.24 at fast_hot, within the 0.25 budget).
+
 Benches
 -------
 
@@ -34,6 +48,25 @@ Benches
 - **`.meas` with `par()` found no vector** in the core bench, because `.save` keeps only named nodes
   and the expression's internal vectors are not among them. The stress measures were moved into
   `.control`, where they work on saved vectors.
+
+- **Active power measured as failed.** The wake bench computed power with a `.meas` expression
+  that named `vdd`. ngspice evaluates the measures a second time at the end of the `.control` run,
+  when `vdd` also names the supply node's vector, and the second evaluation failed. The power is now
+  taken from the supply current in the post script.
+
+Buffer and divider
+------------------
+
+- **Buffer outputs latched at slow_cold.** The first inverter had a gain of about 1, so the
+  cross-coupled keepers held CKP and CKN. Both inverters and the coupling capacitor were enlarged,
+  and so was the header, which had dropped 60 mV.
+- **Power-down leakage of 1.75 uA at fast_hot.** The kit's 0.15 um pfet leaks about 57 nA per um at
+  ff and 85 C. The header is 0.2 um long and every divider pfet that can sit off in power-down is
+  0.18 um.
+- **I/Q phase of 86.8 degrees.** DIVI also clocked the divide-by-4 stage. Every latch node now drives
+  a small inverter, with matching dummy gates on the Q side, which gives about 92 degrees.
+- **An nfet-write latch failed to divide at 3.3 GHz (tt).** Its rising edge relied on a pfet alone.
+  The C2MOS latch was restored.
 
 Sequencer
 ---------

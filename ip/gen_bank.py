@@ -4,7 +4,7 @@ import pathlib
 
 BITS = 5
 UNIT_SIDE = 2.3  # um, cap_mim_m3_1 of about 12 fF
-SWITCH_WIDTH = 3.0  # um
+SWITCH_WIDTH = 4.0  # um, on-state Q of 25 at ss, 85 C, 1.62 V
 SWITCH_LENGTH = 0.15  # um
 DIFFUSION = 0.29  # um, contacted source or drain length
 BIAS_WIDTH = 0.35  # um

@@ -20,8 +20,8 @@ def core(folder, release, settled, name="core.txt"):
 
 
 def wake(folder, releases, settle, vdd):
-    """READY time and margin at each release; the worst of each is printed."""
-    columns = wave.load(folder / "wake.txt", ["v(tp)", "v(tn)", "v(ready)", "v(divi)", "v(ckp)"])
+    """READY time and margin at each release, the worst of each; frequencies and power after the last READY."""
+    columns = wave.load(folder / "wake.txt", ["v(tp)", "v(tn)", "v(ready)", "v(divi)", "v(ckp)", "i(vdd)"])
     t, v = columns["time"], columns["v(tp)"] - columns["v(tn)"]
     ready, margin, t90 = [], [], []
     for release in releases:
@@ -34,12 +34,14 @@ def wake(folder, releases, settle, vdd):
     window = (releases[-1] + settle[0], releases[-1] + settle[1])
     f_ckp = wave.frequency(t, columns["v(ckp)"], window[0], window[1], vdd / 2)
     f_div = wave.frequency(t, columns["v(divi)"], window[0], window[1], vdd / 2, cycles=10)
+    supply = -wave.average(t, columns["i(vdd)"], *window)
     return {
         "ready_ns": max(ready) * 1e9,
         "ready_margin_ns": min(margin) * 1e9,
         "t90_ns": max(t90) * 1e9,
         "fdiv_mhz": f_div / 1e6,
         "div_ratio": f_ckp / f_div,
+        "power_mw": supply * vdd * 1e3,
     }
 
 

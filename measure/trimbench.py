@@ -6,9 +6,6 @@ from pathlib import Path
 
 from . import corerun, trim
 
-# Committed typical parameters: the same at every corner and sample, as a tester has them.
-INDUCTANCE = 6.84e-9
-
 
 def frequency(code, folder, header, netlist):
     return corerun.core(code, folder, header, netlist)["fosc_ghz"] * 1e9
@@ -19,8 +16,9 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
         top, bottom = frequency(0, folder, header, netlist), frequency(trim.CODES, folder, header, netlist)
-        fixed, step = trim.fit(top, bottom, INDUCTANCE)
-        code = trim.pick(fixed, step, INDUCTANCE)
+        shape = trim.load_shape()
+        fitted = trim.fit(top, bottom)
+        code = trim.pick(fitted, shape)
         picked = frequency(code, folder, header, netlist)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"error: trim: {error}", file=sys.stderr)
@@ -29,7 +27,7 @@ def main():
     print(f"f_code31_ghz = {bottom / 1e9:.6g}")
     print(f"code = {code}")
     print(f"f_trimmed_ghz = {picked / 1e9:.6g}")
-    print(f"predicted_ghz = {trim.predict(code, fixed, step, INDUCTANCE) / 1e9:.6g}")
+    print(f"predicted_ghz = {trim.predict(code, fitted, shape) / 1e9:.6g}")
     print(f"err_mhz = {abs(picked - trim.TARGET) / 1e6:.6g}")
     return 0
 

@@ -107,6 +107,15 @@ def final_amplitude(t, v, start, stop=None):
     return float(np.median(peaks))
 
 
+def average(t, v, start, stop):
+    """Time average of v over [start, stop], by the trapezoid rule on the samples inside."""
+    t, v = _check(t, v)
+    inside = (t >= start) & (t <= stop)
+    if not stop > start or inside.sum() < 2:
+        raise ValueError(f"fewer than two samples between {start:g} and {stop:g}")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
 def first_rise(t, v, level, after):
     """First rising crossing of level after a time; ValueError if there is none."""
     times = crossings(t, v, level, True, after)

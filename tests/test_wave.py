@@ -79,3 +79,12 @@ def test_load_reads_named_columns(tmp_path):
     columns = wave.load(tmp_path / "run.txt", ["v(tn)", "v(tp)"])
     assert columns["v(tn)"].tolist() == [1.7, 1.6, 1.7]
     assert columns["time"][-1] == 2e-12
+
+
+def test_average_of_a_square_wave_on_uneven_steps():
+    t = np.sort(np.concatenate([np.linspace(0, 10e-9, 1001), np.linspace(2e-9, 3e-9, 777)]))
+    t = np.unique(t)
+    v = np.where((t % 2e-9) < 0.5e-9, 2.0, 0.0)
+    assert wave.average(t, v, 0, 10e-9) == pytest.approx(0.5, abs=0.01)
+    with pytest.raises(ValueError):
+        wave.average(t, v, 5e-9, 5e-9)
