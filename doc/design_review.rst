@@ -28,7 +28,7 @@ Findings on the plan
      - A series nfet in alyto_bias opens IBIAS in power-down, and only VBN is clamped. The pd
        bench feeds IBIAS from a kit pfet mirror on the macro's VDD and counts its current.
      - Row pd_current (pd.idd_ua at fast_hot).
-     - fixed, R1_RUN
+     - fixed: 0.063 uA at fast_hot
    * - R2
      - The sequencer's sleep current was invisible (d_cosim draws none) and its flops kept toggling
        on CLK32.
@@ -37,7 +37,7 @@ Findings on the plan
        an and2 gate. The pd bench runs the sequencer as its synthesised kit-cell netlist and prints
        the logic's share (pd.idd_logic_ua).
      - Row pd_current with the logic as kit cells and CLK32 running.
-     - fixed, R2_RUN
+     - fixed: 0.063 uA in all, of which the logic 0.011 uA
    * - R3
      - The planned tail could not reach 0.8 V at the bottom of the band.
      - high
@@ -45,7 +45,7 @@ Findings on the plan
        resistance at code 31 is higher than budgeted and the tail was set to 0.94 to 1.58 mA to
        keep the swing at 1.3 V or less.
      - Row amplitude at codes 0, 16 and 31, every corner; row active_power at tt.
-     - fixed, R3_RUN
+     - fixed: at least 1.087 V (slow_cold, code 31); 4.00 mW at tt
    * - R4
      - One bias resistor per unit node cost about 40% of the tank's parallel resistance.
      - high
@@ -53,14 +53,14 @@ Findings on the plan
        res_high_po.
      - Project rows bank_shunt (bank bench, code 0) and bank_q (codes 0, 16, 31); row amplitude
        at code 0, slow_hot.
-     - fixed, R4_RUN
+     - fixed: 36.0 kohm and Q 36.0 at worst; amplitude at least 1.093 V at slow_hot over every code (make sweep)
    * - R5
      - Off bank switches saw about 2.5 V from gate to drain with their nodes biased at VDD.
      - medium
      - Off nodes are biased at a half-supply node made by a diode stack that draws nanoamps. A
        20 kohm gate resistor lets the on switches' gates follow the tank's common-mode ripple.
      - Project row device_voltage (core.vmax_dev_v at most 1.98 V, codes 0, 16, 31, every corner).
-     - open, R5_RUN
+     - open: 2.000 V at fast_hot, code 31, in signoff/pending
    * - R6
      - The MIM corner (+19%/-17%) moved the band and the step beyond the plan.
      - high
@@ -68,7 +68,7 @@ Findings on the plan
        with wiring), Cu is 12 fF and the off-to-on ratio 0.19.
      - Rows band_top and band_bottom at every corner; the recorded sweep `make sweep` for the
        step near 2.44 GHz.
-     - R6_STATUS
+     - fixed: code 0 at least 2.700 GHz (slow_hot), code 31 at most 2.229 GHz (fast_hot); every corner monotonic, largest step within 50 MHz of 2.44 GHz 22.6 MHz (slow_cold, make sweep)
    * - R7
      - A tail leg switched by CODE4 alone sat on the trim target.
      - medium
@@ -76,7 +76,7 @@ Findings on the plan
        rows run at codes 0, 16 and 31.
      - Rows trim and trim_mismatch at every corner; codes 15 and 16 in the recorded sweep. The
        comparison with the model waits for the model.
-     - R7_STATUS
+     - trim 15.3 MHz at worst (slow_hot), 9.1 MHz over 5 mismatch samples; codes 15 and 16 at 2.418 and 2.398 GHz at tt (make sweep); the model comparison is not built yet
    * - R8
      - The model missed loads that move its frequency by more than 0.4%.
      - high
@@ -90,7 +90,7 @@ Findings on the plan
      - The divider makes ACT at f/8 and the sequencer needs four ACT edges.
      - Project row ready_dead (the whole macro released with the reference off, READY below
        0.18 V for 450 ns, every corner). The sequencer's own bench comes with the logic issue.
-     - fixed, R9_RUN
+     - fixed: READY at most 0.1 uV at every corner
    * - R10
      - The locked core rows must run on the extraction, not the schematic.
      - high
@@ -103,8 +103,8 @@ Findings on the plan
      - medium
      - Benches save only the nodes that they measure. The planted fault aims at the AC bank bench.
        The core bench runs 150 ns and the wake bench both releases in one 536 ns run.
-     - CI's log gives each check's time. R11_RUN
-     - R11_STATUS
+     - CI's log gives each check's time: the spec checks took 847 s on 8 cores, the planted fault 2 s
+     - fixed
 
 Changes to the plan since the review
 ------------------------------------

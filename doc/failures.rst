@@ -18,11 +18,12 @@ Core
   than planned. The tail was cut to 90 base fingers and a 2-finger LSB (0.94 to 1.58 mA), which holds
   the amplitude between 1.10 and 1.28 V at every code and corner that was run.
 - **On bank switches saw 2.034 V at fast_hot, code 31.** The tank's common-mode ripple at twice the
-  oscillation frequency (about 85 mV) reaches the switch channels through Cu while the gate is held
-  at VDD = 1.98 V. A 20 kohm res_high_po between the bit driver and the bank gates lets the gate
+  oscillation frequency reaches the switch channels through Cu while the gate is held at
+  VDD = 1.98 V. A 20 kohm res_high_po between the bit driver and the bank gates lets the gate
   follow, which brought it to 2.009 V. Longer gate resistors, a 2 pF tail capacitor, isolating the
-  tail mirror and a w=6 l=0.3 switch did not bring it under 1.98 V. The row stays open.
-
+  tail mirror and a w=6 l=0.3 switch did not bring it under 1.98 V. With the 4 um switch it reads
+  2.000 V, and a 400 ns run shows the same value from 50 ns on, so it is the steady state rather
+  than settling. The row stays open.
 - **Half the tail current at slow_cold.** The first bias block carried the 20 uA reference through
   a series nfet into the mirror diode. Its source sat at VBN (about 0.8 V), so at ss, -40 C and
   1.62 V its VGS was short of the body-raised threshold and the diode starved. The amplitude fell to
@@ -53,6 +54,18 @@ Benches
   that named `vdd`. ngspice evaluates the measures a second time at the end of the `.control` run,
   when `vdd` also names the supply node's vector, and the second evaluation failed. The power is now
   taken from the supply current in the post script.
+
+Trim
+----
+
+- **The trim picked a code 23 MHz from 2.44 GHz at slow_hot.** The first trim took the tank as an
+  ideal 6.84 nH with a capacitance linear in code. The real curve bows, so the prediction in the
+  middle of the band was up to 15 MHz high and the trim picked the code next to the best one
+  (run: `signoff run`, trim bench, schematic, before the bias fix). The trim now maps frequency to
+  tank capacitance through the spiral model and follows a committed code shape taken from the
+  typical 32-code sweep, with only the two end capacitances fitted. Replayed on the recorded sweep it
+  picks the best code at tt, slow_cold and fast_hot, and at slow_hot still one code off (15.3 MHz
+  against the best 4.8 MHz), because the bow there is deeper than at tt.
 
 Buffer and divider
 ------------------

@@ -38,11 +38,39 @@ capacitance then stay nearly flat across the band.
 
 ## Results
 
-Figures from `signoff run signoff/alyto.toml` on the schematic (the core is not drawn yet), at the
-corners tt, slow_cold, slow_hot and fast_hot, unless a row says otherwise. Phase noise is an
-estimate from .noise in Leeson's form, not a periodic noise analysis.
+Figures from `signoff run signoff/alyto.toml` (CI) on the schematic, since the core is not drawn
+yet. Each row is the worst over the corners tt, slow_cold, slow_hot and fast_hot unless the row
+names fewer. Phase noise is an estimate from .noise in Leeson's form, not a periodic noise
+analysis.
 
-RESULTS_TABLE
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| spiral Q at 2.44 GHz (tank bench) | 7.029 to 7.171 | 7.084 | model file | spiral model |
+| spiral self-resonance | 14.014 to 14.586 GHz | 14.27 GHz | model file | spiral model |
+| differential amplitude, codes 0, 16, 31 | at least 0.8 V | 1.087 V | slow_cold, code 31 | schematic |
+| band top, code 0 | at least 2.60 GHz | 2.700 GHz | slow_hot | schematic |
+| band bottom, code 31 | at most 2.30 GHz | 2.229 GHz | fast_hot | schematic |
+| start-up to 90% amplitude | at most 250 ns | 45.5 ns | slow_cold, code 31 | schematic |
+| trim error | at most 20 MHz | 15.3 MHz | slow_hot | schematic |
+| trim error, 5 mismatch samples | at most 20 MHz | 9.1 MHz | tt | schematic |
+| READY after release | at most 250 ns | 188.5 ns | slow_cold | schematic, RTL co-simulated |
+| READY after 90% amplitude | at least 0 ns | 151.6 ns | slow_cold | schematic, RTL co-simulated |
+| divided output at typical | 1150 to 1300 MHz | 1199 MHz | tt | schematic, RTL co-simulated |
+| divide ratio | 1.998 to 2.002 | 2.000 | every corner | schematic, RTL co-simulated |
+| active power | at most 7 mW | 4.00 mW | tt | schematic, RTL co-simulated |
+| power-down current | at most 2 uA | 0.063 uA | fast_hot | schematic, sequencer as kit cells |
+| phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | -110.9 dBc/Hz | tt | estimate from .noise, schematic |
+| device voltage (own row) | at most 1.98 V | 2.000 V (missed) | fast_hot, code 31 | schematic |
+| bank Q (own row) | at least 25 | 36.0 | slow_hot, code 31 | schematic |
+| off bank shunt resistance (own row) | at least 25 kohm | 36.0 kohm | fast_hot | schematic |
+| READY with a dead tank (own row) | at most 0.18 V | 0.1 uV | fast_hot | schematic, RTL co-simulated |
+
+The model agreement, the sequencer's own bench and reset test, and the OpenROAD flow rows are
+not built yet and stand in `signoff/pending`, as does the device-voltage row.
+
+The recorded sweep of every code (`make sweep`, core bench, schematic) is in
+`runs/core_sweep.csv` and `runs/core_sweep.txt`. Every corner is monotonic, and the largest step
+within 50 MHz of 2.44 GHz is 22.6 MHz (slow_cold).
 
 ## Use
 
