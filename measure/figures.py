@@ -45,6 +45,12 @@ def wake(folder, releases, settle, vdd):
     }
 
 
+def report(found):
+    """Print figures as signoff reads them: one 'name = number' a line."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["core", "wake"])
@@ -61,8 +67,7 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"error: {args.bench} figures: {error}", file=sys.stderr)
         return 2
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    report(found)
     return 0
 
 

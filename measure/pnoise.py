@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corerun
+from . import corerun, figures
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6
@@ -106,12 +106,8 @@ def main():
     factor = total / (total - without_tank)
     power = (amplitude / math.sqrt(2)) ** 2 / resistance
     leeson = 2 * factor * BOLTZMANN * kelvin / power * (1 + (f0 / (2 * q_loaded * OFFSET)) ** 2)
-    print(f"fosc_ghz = {f0 / 1e9:.6g}")
-    print(f"amp_diff_v = {amplitude:.6g}")
-    print(f"rp_diff_ohm = {resistance:.6g}")
-    print(f"q_loaded = {q_loaded:.6g}")
-    print(f"noise_factor = {factor:.6g}")
-    print(f"pn_1mhz_dbc = {10 * math.log10(leeson):.6g}")
+    figures.report({"fosc_ghz": f0 / 1e9, "amp_diff_v": amplitude, "rp_diff_ohm": resistance, "q_loaded": q_loaded,
+                    "noise_factor": factor, "pn_1mhz_dbc": 10 * math.log10(leeson)})
     return 0
 
 

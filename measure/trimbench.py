@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import corerun, trim
+from . import corerun, figures, trim
 
 
 def frequency(code, folder, header, netlist):
@@ -23,12 +23,8 @@ def main():
     except (RuntimeError, ValueError, OSError) as error:
         print(f"error: trim: {error}", file=sys.stderr)
         return 2
-    print(f"f_code0_ghz = {top / 1e9:.6g}")
-    print(f"f_code31_ghz = {bottom / 1e9:.6g}")
-    print(f"code = {code}")
-    print(f"f_trimmed_ghz = {picked / 1e9:.6g}")
-    print(f"predicted_ghz = {trim.predict(code, fitted, shape) / 1e9:.6g}")
-    print(f"err_mhz = {abs(picked - trim.TARGET) / 1e6:.6g}")
+    figures.report({"f_code0_ghz": top / 1e9, "f_code31_ghz": bottom / 1e9, "code": code, "f_trimmed_ghz": picked / 1e9,
+                    "predicted_ghz": trim.predict(code, fitted, shape) / 1e9, "err_mhz": abs(picked - trim.TARGET) / 1e6})
     return 0
 
 
