@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Writes measure/trim_shape.csv, the trim's committed code shape, from the typical rows of runs/core_sweep.csv."""
 
-import csv
 import sys
 from pathlib import Path
 
@@ -9,12 +8,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import trim  # noqa: E402
+from sweep import recorded  # noqa: E402
 
 
 def main():
-    rows = [row for row in csv.DictReader(line for line in (ROOT / "runs/core_sweep.csv").read_text().split("\n")
-                                          if line and not line.startswith("#")) if row["corner"] == "tt"]
-    curve = {int(row["code"]): float(row["fosc_ghz"]) * 1e9 for row in rows if row["fosc_ghz"]}
+    curve = {code: f * 1e9 for corner, code, f, _, _ in recorded() if corner == "tt" and f is not None}
     if sorted(curve) != list(range(trim.CODES + 1)):
         sys.exit("runs/core_sweep.csv lacks typical codes")
     capacitance = [trim.capacitance(curve[code]) for code in range(trim.CODES + 1)]
