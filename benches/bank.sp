@@ -10,17 +10,17 @@ VP tp 0 dc {vdd} ac 0.5
 VN tn 0 dc {vdd} ac 0.5 180
 
 * BIT DRIVES
-* Gates at VDD when on; bias lines at VSS when on and near VDD/2 when off, as the core drives them.
+* Gates at VDD when on; bias lines 45 mV above VSS when on and near VDD/2 when off, as the core drives them.
 VG0 g0 0 {bit0*vdd}
 VG1 g1 0 {bit1*vdd}
 VG2 g2 0 {bit2*vdd}
 VG3 g3 0 {bit3*vdd}
 VG4 g4 0 {bit4*vdd}
-VB0 bias0 0 {(1-bit0)*vdd/2}
-VB1 bias1 0 {(1-bit1)*vdd/2}
-VB2 bias2 0 {(1-bit2)*vdd/2}
-VB3 bias3 0 {(1-bit3)*vdd/2}
-VB4 bias4 0 {(1-bit4)*vdd/2}
+VB0 bias0 0 {(1-bit0)*vdd/2+bit0*45m}
+VB1 bias1 0 {(1-bit1)*vdd/2+bit1*45m}
+VB2 bias2 0 {(1-bit2)*vdd/2+bit2*45m}
+VB3 bias3 0 {(1-bit3)*vdd/2+bit3*45m}
+VB4 bias4 0 {(1-bit4)*vdd/2+bit4*45m}
 
 XBANK tp tn g0 g1 g2 g3 g4 bias0 bias1 bias2 bias3 bias4 0 alyto_bank
 

@@ -9,7 +9,6 @@ SWITCH_LENGTH = 0.15  # um
 DIFFUSION = 0.29  # um, contacted source or drain length
 BIAS_WIDTH = 0.35  # um
 BIAS_LENGTH = 110.0  # um, about 100 kohm of res_high_po
-WIRE_PER_UNIT = 0.4  # fF on each joined x or y node, per unit
 
 OUTPUT = pathlib.Path(__file__).with_name("alyto_bank.sp")
 
@@ -55,8 +54,6 @@ def main():
             f" w={BIAS_WIDTH:g} l={BIAS_LENGTH:g} $ shunt loss 3% or less",
             f"XRY{k} {y} B{k} VSS sky130_fd_pr__res_high_po"
             f" w={BIAS_WIDTH:g} l={BIAS_LENGTH:g} $ shunt loss 3% or less",
-            f"CWX{k} {x} VSS {WIRE_PER_UNIT * units:g}f $ wire load, estimate",
-            f"CWY{k} {y} VSS {WIRE_PER_UNIT * units:g}f $ wire load, estimate",
         ]
 
     lines += ["", ".ends alyto_bank", ""]
