@@ -30,8 +30,45 @@ def simulate(name, text, folder):
     return output
 
 
+def instances(text):
+    """Each subcircuit of a netlist with the names of the subcircuit instances inside it, lowercase."""
+    found, current = {}, None
+    for line in text.lower().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            current = found.setdefault(words[1], set())
+        elif words[0].startswith(".ends"):
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            current.add(words[0])
+    return found
+
+
+def flat_probes(deck, netlist):
+    """The deck's probes of nets two levels down (xcore.xbank.x0) named as a flat extraction names them.
+
+    A cell simulated from its layout is one flat subcircuit whose inner nets are named from their
+    schematic paths (xbank/x0 becomes xbank_x0). Command benches are not renamed by signoff, so the
+    names are rewritten here wherever the netlist's cell has no instance of that name."""
+    inside = instances(netlist)
+    cells = {words[0].lower(): words[-1].lower() for words in (line.split() for line in deck.split("\n"))
+             if len(words) > 2 and words[0].lower().startswith("x")}
+
+    def rename(match):
+        parent, child, net = (part.lower() for part in match.groups())
+        cell = cells.get(parent)
+        if cell not in inside or child in inside[cell]:
+            return match[0]
+        return f"{match[1]}.{match[2]}_{match[3]}"
+
+    return re.sub(r"\b(x\w+)\.(x\w+)\.(\w+)\b", rename, deck, flags=re.I)
+
+
 def core(code, folder, header, netlist):
     """Frequency, amplitude and start-up of the core bench at a code."""
     text = body(ROOT / "benches/core.sp").replace("wrdata core.txt", f"wrdata core_{code}.txt")
+    text = flat_probes(text, Path(netlist).read_text(errors="replace"))
     simulate(f"core_{code}", f"* core at code {code}\n.include {header}\n.include {netlist}\n{text}\n.param code={code}\n.end\n", folder)
     return figures.core(folder, RELEASE, SETTLED, f"core_{code}.txt")
