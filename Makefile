@@ -84,7 +84,8 @@ clean:
 # The 32-code curve at the corners that set the step near 2.44 GHz, about 25 minutes on 8 cores.
 sweep: build
 	mkdir -p runs
-	python3 tools/sweep.py tt slow_hot fast_hot slow_cold | tee runs/core_sweep.txt
+	python3 tools/sweep.py tt slow_hot fast_hot slow_cold > runs/core_sweep.txt; \
+		status=$$?; cat runs/core_sweep.txt; exit $$status
 
 # The trim's typical code shape, from the recorded sweep.
 measure/trim_shape.csv: runs/core_sweep.csv tools/trim_shape.py
