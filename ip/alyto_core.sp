@@ -34,8 +34,8 @@ XBD BIAS ON LOW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * CROSS-COUPLED PAIR
 * The pair is most of the fixed tank capacitance, so its width is set by the
 * frequency at code 0 and the gm that comes with it is far above start-up needs.
-XM1 TP TN TAIL VSS sky130_fd_pr__nfet_01v8 w=176 l=0.15 nf=32 ad=25.52 as=27.12 pd=185.3 ps=196.9 $ fixed capacitance
-XM2 TN TP TAIL VSS sky130_fd_pr__nfet_01v8 w=176 l=0.15 nf=32 ad=25.52 as=27.12 pd=185.3 ps=196.9 $ fixed capacitance
+XM1 TP TN TAIL VSS sky130_fd_pr__nfet_01v8 w=156 l=0.15 nf=32 ad=22.62 as=24.03 pd=165.3 ps=175.6 $ fixed capacitance
+XM2 TN TP TAIL VSS sky130_fd_pr__nfet_01v8 w=156 l=0.15 nf=32 ad=22.62 as=24.03 pd=165.3 ps=175.6 $ fixed capacitance
 
 * CODE-TRACKING TAIL
 * Every finger is w=2 l=0.5, the bias diode's own finger, at 10 uA each.
