@@ -23,7 +23,11 @@ Core
   follow, which brought it to 2.009 V. Longer gate resistors, a 2 pF tail capacitor, isolating the
   tail mirror and a w=6 l=0.3 switch did not bring it under 1.98 V. With the 4 um switch it reads
   2.000 V, and a 400 ns run shows the same value from 50 ns on, so it is the steady state rather
-  than settling. The row stays open.
+  than settling. The fifth attempt took the excess out of the DC level. The on-state bias lines now
+  sit 45 mV above VSS, set by a 10 uA mirror leg of VBN into a 4.5 kohm res_high_po (off in
+  power-down with VBN). The on switches then hold 1.950 V at fast_hot, code 31 (core bench,
+  schematic without wire estimates) and 1.951 V on the extracted core. The bank's Q at slow_hot,
+  code 31 fell from 36.0 to 34.4.
 - **Half the tail current at slow_cold.** The first bias block carried the 20 uA reference through
   a series nfet into the mirror diode. Its source sat at VBN (about 0.8 V), so at ss, -40 C and
   1.62 V its VGS was short of the body-raised threshold and the diode starved. The amplitude fell to
@@ -34,9 +38,46 @@ Core
   0.15 um long and sit off with the whole supply across them in power-down. At ff and 85 C the kit's
   0.15 um pfet leaks about 57 nA per um against 1.4 nA per um at 0.18 um. Every such pfet is now
   0.18 um long, and the pd bench reads 0.063 uA.
+- **Amplitude still rising 150 ns after release at slow_cold.** A 1 us run of the core at code 16
+  (schematic) read 1.02 V at 30 ns, 1.12 V at 100 ns and 1.16 V from 400 ns on, with the supply
+  current rising from 1.07 to 1.28 mA on the same slope while VBN was settled within 2 mV by
+  40 ns. The slow node was the gate of tail leg 4. At ss, -40 C and 1.62 V, VBN (0.81 V) leaves
+  the leg's 1 um pass nfet below its body-raised threshold and the 1 um pass pfet barely on, so
+  the leg's 0.4 pF gate took about 200 ns to reach VBN. The pass devices are now 4 um (nfet) and
+  8 um (pfet). The gate then settles within 60 ns and the amplitude is flat from about 80 ns
+  (`runs/settle_slow_cold.txt`).
 - **Bank Q of 23.8 at slow_hot, code 16.** The on-state switch resistance rises at ss, 85 C and
   1.62 V. The unit switch was widened from 3 to 4 um, which gives Q 36 there and raises the off-to-on
   ratio from 0.19 to 0.21 (0.24 at fast_hot, within the 0.25 budget).
+
+Layout
+------
+
+- **The first pair put 63 fF on each tank node.** Both gate buses ran under the pair, crossed by
+  33 source stubs, and met1 covered every source and drain. The pair was turned 90 degrees so that
+  every TP connection meets on one side and every TN connection on the other, the strips became
+  li, and the sources rise to a met4 TAIL plate. TP then carried 25 fF from the pair.
+- **Switch strips coupled x to y.** Full-length met1 on the bank switches' strips coupled each x
+  node to its y node by 0.64 fF a finger, and code 0 read 122.8 fF per side on the bank alone. The
+  strips are now li with a met1 pad at their middle, at 0.31 fF a finger (108.6 fF per side).
+- **Metal on the bias resistors' inner nodes.** Long met2 links between resistor segments put
+  1.4 to 5.2 fF behind about 18 kohm and pulled the bank's shunt resistance down to 14.4 kohm per
+  side. Inner joins are now li only, which gives 17.0 kohm.
+- **The drawn core loaded the tank by 62.6 fF per side** against the 55 fF that code 0 at
+  slow_hot could take, because Magic's top-plate fringe on the MIM units (about 0.54 fF a unit)
+  and the pair's gate-to-source fringe were larger than estimated. Row tank_load read 450.6 fF
+  against 440 fF. The pair was cut from 176 to 156 um, which gives 414.4 fF and 2.725 GHz at code
+  0, slow_hot, on the extraction.
+- **Magic refused a MIM contact.** A via4 on a dummy's top plate cut the via3 region into slivers
+  narrower than 0.32 um. met5 now lands on a met4 bar below the lower dummy row.
+- **Nets shorted in the first top cell.** MID, LOW and VBN met where a VBN loop-back was placed at
+  a fixed x that lay inside the bias block, and CODE3's via stack touched LOW's met4 jog. Buses are
+  now placed from the cells' real edges.
+- **Rule fixes met while drawing:** npc.2 (one npc strip per row side), implant gaps between
+  islands (one nsdm and one psdm over all islands), licon.7 (0.42 um taps), met1 and met3 minimum
+  area on gate and stack pads, nwell spacing between abutting bit cells (nwell now runs the cell's
+  width), LU.2 at the pair's centre (ties along its long sides), poly.9 between a resistor and a
+  tap, and met4 spacing between the MID and LOW jogs.
 
 Benches
 -------

@@ -19,22 +19,36 @@ def strip_box(strip, half=0.115):
     return (strip.x - half, strip.y1, strip.x + half, strip.y2)
 
 
-# NFET FINGER
-def nfet_finger(layout):
-    cell = layout.create_cell("unit_nfet")
-    device = mos.row(cell, "n", 2.0, 0.5, ["G"], ["S", "D"], 0.0, 0.0)
+# SINGLE TRANSISTORS
+def single(layout, name, kind, width, length, bulk):
+    cell = layout.create_cell(name)
+    device = mos.row(cell, kind, width, length, ["G"], ["S", "D"], 0.0, 0.0)
     gap = tech.DIFF_SPACE
-    mos.tap(cell, "p", device.x1 + gap, 0.0, device.x1 + gap + 0.41, 2.0)
+    tap = (device.x1 + gap, 0.0, device.x1 + gap + 0.41, width)
+    mos.tap(cell, "p" if kind == "n" else "n", *tap)
+    if kind == "p":
+        rect(cell, "nwell", -0.18, -0.18, tap[2] + 0.18, width + 0.18)
     pin(cell, "S", strip_box(device.strips[0]))
     pin(cell, "D", strip_box(device.strips[1]))
     pin(cell, "G", device.gates[0].pad)
-    pin(cell, "VSS", (device.x1 + gap, 0.0, device.x1 + gap + 0.41, 2.0))
+    pin(cell, bulk, tap)
+    junction = round(width * 0.29, 4)
+    perimeter = round(2 * (width + 0.29), 4)
     netlist = [
-        ".subckt unit_nfet D G S VSS",
-        "XM D G S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f".subckt {name} D G S {bulk}",
+        f"XM D G S {bulk} sky130_fd_pr__{kind}fet_01v8 w={width:g} l={length:g}"
+        f" ad={junction:g} as={junction:g} pd={perimeter:g} ps={perimeter:g}",
         ".ends",
     ]
     return cell, netlist
+
+
+def nfet_finger(layout):
+    return single(layout, "unit_nfet", "n", 2.0, 0.5, "VSS")
+
+
+def pfet(layout):
+    return single(layout, "unit_pfet", "p", 0.84, 0.18, "VDD")
 
 
 # TAIL LEG: two fingers sharing the drain, a shorted dummy at each end
@@ -67,25 +81,6 @@ def nfet_leg(layout):
     netlist = [
         ".subckt unit_leg D G VSS",
         "XT0 D G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16",
-        ".ends",
-    ]
-    return cell, netlist
-
-
-# PFET
-def pfet(layout):
-    cell = layout.create_cell("unit_pfet")
-    device = mos.row(cell, "p", 0.84, 0.18, ["G"], ["S", "D"], 0.0, 0.0)
-    gap = tech.DIFF_SPACE
-    mos.tap(cell, "n", device.x1 + gap, 0.0, device.x1 + gap + 0.41, 0.84)
-    rect(cell, "nwell", -0.18, -0.18, device.x1 + gap + 0.41 + 0.18, 0.84 + 0.18)
-    pin(cell, "S", strip_box(device.strips[0]))
-    pin(cell, "D", strip_box(device.strips[1]))
-    pin(cell, "G", device.gates[0].pad)
-    pin(cell, "VDD", (device.x1 + gap, 0.0, device.x1 + gap + 0.41, 0.84))
-    netlist = [
-        ".subckt unit_pfet D G S VDD",
-        "XM D G S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
         ".ends",
     ]
     return cell, netlist
