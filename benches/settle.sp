@@ -26,24 +26,32 @@ CLDI divi 0 10f
 CLDQ divq 0 10f
 CLDA act 0 10f
 
-.save v(tp) v(tn) v(vbn) v(xcore.tail) v(xcore.leg4) v(xcore.low) v(xcore.xbank.x4) i(vdd)
+.save v(tp) v(tn) v(vbn) v(xcore.leg4) v(xcore.xbank.x4) i(vdd)
 .tran 1p {tstop} 0 4p
 
 * ENVELOPE AND SLOW NODES
-* Each window is 10 ns, about 25 cycles, ending at the time in the name.
-.meas tran amp_40ns max v(tp,tn) from=30n to=40n
-.meas tran amp_100ns max v(tp,tn) from=90n to=100n
-.meas tran amp_150ns max v(tp,tn) from=140n to=150n
-.meas tran amp_250ns max v(tp,tn) from=240n to=250n
-.meas tran amp_500ns max v(tp,tn) from=490n to=500n
-.meas tran amp_1000ns max v(tp,tn) from=990n to=1000n
-.meas tran vbn_100ns avg v(vbn) from=90n to=100n
-.meas tran vbn_1000ns avg v(vbn) from=990n to=1000n
-.meas tran leg4_100ns avg v(xcore.leg4) from=90n to=100n
-.meas tran leg4_1000ns avg v(xcore.leg4) from=990n to=1000n
-.meas tran x4_100ns avg v(xcore.xbank.x4) from=90n to=100n
-.meas tran x4_1000ns avg v(xcore.xbank.x4) from=990n to=1000n
-.meas tran idd_100ns avg i(vdd) from=90n to=100n
-.meas tran idd_1000ns avg i(vdd) from=990n to=1000n
-.meas tran settled_150ns param='amp_150ns/amp_1000ns'
+* Each window is 10 ns, about 25 cycles, ending at the time in the name. Windows are typed out
+* because .control can't read .param values.
+.control
+run
+let swing = v(tp) - v(tn)
+meas tran amp_40ns max swing from=30n to=40n
+meas tran amp_100ns max swing from=90n to=100n
+meas tran amp_150ns max swing from=140n to=150n
+meas tran amp_250ns max swing from=240n to=250n
+meas tran amp_500ns max swing from=490n to=500n
+meas tran amp_1000ns max swing from=990n to=1000n
+meas tran leg4_100ns avg v(xcore.leg4) from=90n to=100n
+meas tran leg4_1000ns avg v(xcore.leg4) from=990n to=1000n
+meas tran vbn_100ns avg v(vbn) from=90n to=100n
+meas tran vbn_1000ns avg v(vbn) from=990n to=1000n
+meas tran x4_100ns avg v(xcore.xbank.x4) from=90n to=100n
+meas tran x4_1000ns avg v(xcore.xbank.x4) from=990n to=1000n
+meas tran idd_100ns avg i(vdd) from=90n to=100n
+meas tran idd_1000ns avg i(vdd) from=990n to=1000n
+let settled_150ns = amp_150ns / amp_1000ns
+let idd_100ns_ma = -idd_100ns * 1000
+let idd_1000ns_ma = -idd_1000ns * 1000
+print settled_150ns idd_100ns_ma idd_1000ns_ma
+.endc
 .end
