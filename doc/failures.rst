@@ -121,6 +121,16 @@ Buffer and divider
   a small inverter, with matching dummy gates on the Q side, which gives about 92 degrees.
 - **An nfet-write latch failed to divide at 3.3 GHz (tt).** Its rising edge relied on a pfet alone.
   The C2MOS latch was restored.
+- **The divider stopped at 3.4 GHz at slow_cold.** The divider bench drives the buffer through
+  1 kohm per side at 1.2 times the highest code-0 frequency of any corner or crossing. At ss,
+  -40 C and 1.62 V the divided output never completed 20 cycles (`signoff sim tools/crossings.toml
+  divider --corner slow_cold`, schematic); the old buffer with the new divider failed the same way.
+  Two causes: the buffer's output inverters also carried the cross-coupled keepers, which slowed
+  every edge they drove, and the latches' clock-gate pfets (2 um, 0.18 um long) rose slower than
+  their nfets fell. The buffer now has three inversions a side: the first stage as before, a small
+  second stage that carries the keepers, and an output stage with a supply header of its own. The
+  clock-gate pfets are 4 um and the latches wn=2, wp=5. The divider then divides at 3.4 GHz at every
+  corner and crossing (row divider_margin, `make crossings`).
 
 Sequencer
 ---------

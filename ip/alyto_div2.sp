@@ -7,21 +7,21 @@
 * CLOCK GATING
 * The buffer parks CKP and CKN both low in power-down, which would leave every pull-up stack of
 * the first stage on. Gate the clocks locally so that both latches are opaque while PD is high.
-XMPGH GATE PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ shared by both nfet clock drivers, one rises at a time
-XMPCM CLKM CKN GATE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two nfet clock gates of the latch
+XMPGH GATE PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ shared by both nfet clock drivers, one rises at a time
+XMPCM CLKM CKN GATE VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises through the header as fast as the nfet falls
 XMNCM CLKM CKN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two nfet clock gates of the latch
 XMNGM CLKM PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-XMPCS CLKS CKP GATE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two nfet clock gates of the latch
+XMPCS CLKS CKP GATE VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises through the header as fast as the nfet falls
 XMNCS CLKS CKP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two nfet clock gates of the latch
 XMNGS CLKS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-XMPCMB CLKMB CKP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two pfet clock gates of the latch
+XMPCMB CLKMB CKP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two pfet clock gates of the latch
 XMNCMB CLKMB CKP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two pfet clock gates of the latch
-XMPCSB CLKSB CKN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two pfet clock gates of the latch
+XMPCSB CLKSB CKN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two pfet clock gates of the latch
 XMNCSB CLKSB CKN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two pfet clock gates of the latch
 
 * DIVIDE BY TWO
-XLI QQB QQ CLKM CLKMB PD QI QIB VDD VSS alyto_div2_latch wn=1.5 wp=3 ld=0.15 wk=0.84 $ toggles at 3.3 GHz, strong cross-coupled pfets speed the rising edge
-XLQ QI QIB CLKS CLKSB PD QQ QQB VDD VSS alyto_div2_latch wn=1.5 wp=3 ld=0.15 wk=0.84 $ toggles at 3.3 GHz, strong cross-coupled pfets speed the rising edge
+XLI QQB QQ CLKM CLKMB PD QI QIB VDD VSS alyto_div2_latch wn=2 wp=5 ld=0.15 wk=0.84 $ toggles at 3.8 GHz at ss, 1.62 V and -40 C
+XLQ QI QIB CLKS CLKSB PD QQ QQB VDD VSS alyto_div2_latch wn=2 wp=5 ld=0.15 wk=0.84 $ toggles at 3.8 GHz at ss, 1.62 V and -40 C
 
 * QUADRATURE OUTPUTS
 * Every latch node sees one small inverter, and NQ and NQB carry a copy of the clock gates that NI
