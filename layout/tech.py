@@ -31,23 +31,9 @@ LAYERS = {
     "boundary": (235, 4),
 }
 
-# Label and pin purposes of each routing layer
-LABELS = {
-    "li": (67, 5),
-    "met1": (68, 5),
-    "met2": (69, 5),
-    "met3": (70, 5),
-    "met4": (71, 5),
-    "met5": (72, 5),
-}
-PINS = {
-    "li": (67, 16),
-    "met1": (68, 16),
-    "met2": (69, 16),
-    "met3": (70, 16),
-    "met4": (71, 16),
-    "met5": (72, 16),
-}
+# Label (purpose 5) and pin (purpose 16) layers of each routing layer
+LABELS = {name: (LAYERS[name][0], 5) for name in ("li", "met1", "met2", "met3", "met4", "met5")}
+PINS = {name: (LAYERS[name][0], 16) for name in LABELS}
 
 # RULES (um)
 DIFF_SPACE = 0.27
