@@ -1,5 +1,5 @@
 Alyto buffer and divider driven above the band, through the tank's impedance
-.param ftest=3.4e9 amp=1.0 rtank=1k tstop=30n
+.param ftest=3.4e9 amp=1.0 rtank=1k tstop=40n
 
 * The test frequency is 1.2 times the highest code-0 frequency found at any corner or crossing
 * (2.784 GHz, ss at -40 C and 1.62 V with the passives low, extracted core, make crossings), rounded
@@ -9,7 +9,8 @@ Alyto buffer and divider driven above the band, through the tank's impedance
 * SUPPLIES AND CONTROLS
 VDD vdd 0 {vdd}
 VLOAD vload 0 {vdd}
-* The divider starts from its power-down reset, as in the macro, and is released at 2 ns.
+* The divider starts from its power-down reset, as in the macro, and is released at 2 ns; its own
+* release delay holds it for about 10 ns more.
 VPD pdsrc 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
 RPD pdsrc pd 50
 VPDB pdbsrc 0 PWL(0 0 2n 0 2.1n {vdd})
@@ -37,22 +38,27 @@ CLDI divi 0 10f
 CLDQ divq 0 10f
 CLDA act 0 10f
 
-.save v(ckp) v(ckn) v(divi) v(divq) v(act) i(vdd)
+.save v(ckp) v(ckn) v(divi) v(divq) v(act) v(xdiv.pdd) i(vdd)
 .tran 1p {tstop} 0 2p
 
 * DIVIDE RATIO
-* Forty clock periods against twenty divided ones, counted from 10 ns when the bias has settled.
-.meas tran tck1 when v(ckp)={vdd/2} rise=1 td=10n
-.meas tran tck2 when v(ckp)={vdd/2} rise=41 td=10n
-.meas tran tdi1 when v(divi)={vdd/2} rise=1 td=10n
-.meas tran tdi2 when v(divi)={vdd/2} rise=21 td=10n
-.meas tran tdq1 when v(divq)={vdd/2} rise=1 td=10n
+* Forty clock periods against twenty divided ones, counted from 20 ns, once the divider is free.
+.meas tran tck1 when v(ckp)={vdd/2} rise=1 td=20n
+.meas tran tck2 when v(ckp)={vdd/2} rise=41 td=20n
+.meas tran tdi1 when v(divi)={vdd/2} rise=1 td=20n
+.meas tran tdi2 when v(divi)={vdd/2} rise=21 td=20n
+.meas tran tdq1 when v(divq)={vdd/2} rise=1 td=20n
 .meas tran div_ratio param='(tdi2-tdi1)/20/((tck2-tck1)/40)'
 .meas tran fdiv_ghz param='20/(tdi2-tdi1)/1e9'
 .meas tran iq_turns param='(tdq1-tdi1)*20/(tdi2-tdi1)'
 .meas tran iq_deg param='360*(iq_turns-floor(iq_turns))'
 
+* RELEASE DELAY
+* From PD's fall (2.05 ns) to the divider's own release.
+.meas tran tfree when v(xdiv.pdd)={vdd/2} fall=1
+.meas tran release_ns param='(tfree-2.05e-9)*1e9'
+
 * SUPPLY
-.meas tran idd_avg avg i(vdd) from=10n to={tstop}
+.meas tran idd_avg avg i(vdd) from=20n to={tstop}
 .meas tran power_mw param='-idd_avg*vdd*1e3'
 .end

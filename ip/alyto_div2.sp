@@ -4,24 +4,36 @@
 * at 0.15 um the kit's pfet leaks about 57 nA/um at ff and 85 C (1.4 nA/um at 0.18 um). The only
 * 0.15 um pfets are first-stage data devices, each behind a clock pfet that is off in power-down.
 
+* RELEASE DELAY
+* Both buffer outputs leave power-down high and stay so until the buffer's keepers resolve (about
+* 4 ns at tt), and with both clocks high both latches are transparent and the divider runs free.
+* The divider is held reset and gated for about 8 ns more than the buffer; the tank swings 20 ns
+* after release at the soonest, so no edge of the oscillation is lost.
+XRPD PD PDR VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ about 60 kohm, with the capacitor 12 ns
+XCPD PDR VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF
+XMPR1 PDRB PDR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the slow ramp, small so its crowbar current is small
+XMNR1 PDRB PDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares the slow ramp, small so its crowbar current is small
+XMPR2 PDD PDRB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the clock gates and the eight latch resets
+XMNR2 PDD PDRB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the clock gates and the eight latch resets
+
 * CLOCK GATING
 * The buffer parks CKP and CKN both low in power-down, which would leave every pull-up stack of
-* the first stage on. Gate the clocks locally so that both latches are opaque while PD is high.
-XMPGH GATE PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ shared by both nfet clock drivers, one rises at a time
+* the first stage on. Gate the clocks locally so that both latches are opaque while PDD is high.
+XMPGH GATE PDD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ shared by both nfet clock drivers, one rises at a time
 XMPCM CLKM CKN GATE VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises through the header as fast as the nfet falls
 XMNCM CLKM CKN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two nfet clock gates of the latch
-XMNGM CLKM PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XMNGM CLKM PDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 XMPCS CLKS CKP GATE VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises through the header as fast as the nfet falls
 XMNCS CLKS CKP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two nfet clock gates of the latch
-XMNGS CLKS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XMNGS CLKS PDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 XMPCMB CLKMB CKP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two pfet clock gates of the latch
 XMNCMB CLKMB CKP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two pfet clock gates of the latch
 XMPCSB CLKSB CKN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two pfet clock gates of the latch
 XMNCSB CLKSB CKN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two pfet clock gates of the latch
 
 * DIVIDE BY TWO
-XLI QQB QQ CLKM CLKMB PD QI QIB VDD VSS alyto_div2_latch wn=2 wp=5 ld=0.15 wk=0.84 $ toggles at 3.8 GHz at ss, 1.62 V and -40 C
-XLQ QI QIB CLKS CLKSB PD QQ QQB VDD VSS alyto_div2_latch wn=2 wp=5 ld=0.15 wk=0.84 $ toggles at 3.8 GHz at ss, 1.62 V and -40 C
+XLI QQB QQ CLKM CLKMB PDD QI QIB VDD VSS alyto_div2_latch wn=2 wp=5 ld=0.15 wk=0.84 $ toggles at 3.8 GHz at ss, 1.62 V and -40 C
+XLQ QI QIB CLKS CLKSB PDD QQ QQB VDD VSS alyto_div2_latch wn=2 wp=5 ld=0.15 wk=0.84 $ toggles at 3.8 GHz at ss, 1.62 V and -40 C
 
 * QUADRATURE OUTPUTS
 * Every latch node sees one small inverter, and NQ and NQB carry a copy of the clock gates that NI
@@ -44,12 +56,12 @@ XMPDQB VDD NQB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0
 XMNDQB VSS NQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the nfet clock gates on NIB
 
 * DIVIDE BY FOUR
-XL4M Q4SB Q4S NIB NI PD Q4M Q4MB VDD VSS alyto_div2_latch wn=0.42 wp=0.84 $ minimum, 1.65 GHz clock at most
-XL4S Q4M Q4MB NI NIB PD Q4S Q4SB VDD VSS alyto_div2_latch wn=0.42 wp=0.84 $ minimum, 1.65 GHz clock at most
+XL4M Q4SB Q4S NIB NI PDD Q4M Q4MB VDD VSS alyto_div2_latch wn=0.42 wp=0.84 $ minimum, 1.65 GHz clock at most
+XL4S Q4M Q4MB NI NIB PDD Q4S Q4SB VDD VSS alyto_div2_latch wn=0.42 wp=0.84 $ minimum, 1.65 GHz clock at most
 
 * DIVIDE BY EIGHT
-XL8M Q8SB Q8S Q4M Q4MB PD Q8M Q8MB VDD VSS alyto_div2_latch wn=0.42 wp=0.84 $ minimum, 0.8 GHz clock at most
-XL8S Q8M Q8MB Q4MB Q4M PD Q8S Q8SB VDD VSS alyto_div2_latch wn=0.42 wp=0.84 $ minimum, 0.8 GHz clock at most
+XL8M Q8SB Q8S Q4M Q4MB PDD Q8M Q8MB VDD VSS alyto_div2_latch wn=0.42 wp=0.84 $ minimum, 0.8 GHz clock at most
+XL8S Q8M Q8MB Q4MB Q4M PDD Q8S Q8SB VDD VSS alyto_div2_latch wn=0.42 wp=0.84 $ minimum, 0.8 GHz clock at most
 
 * ACTIVITY OUTPUT
 XMPOA ACT Q8MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ kit inverter and 10 fF at 400 MHz at most
