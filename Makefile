@@ -101,10 +101,10 @@ mismatch: build
 # Each block's shortest bench once at the crossings of tools/crossings.toml, failures too, one
 # file a bench in runs/crossings/. `make crossings BENCHES=wake` runs one again.
 CROSSINGS := slow_cold_passives_low,fast_cold,fast_hot_low_supply,typical_passives_high,typical_passives_low,fast_hot_passives_high
+# The core and bank benches run at their rows' own codes (0, 16 and 31); wake runs at code 0, where
+# the divider sees the top of the band, and so prints function_tt (a row of code 16) as missed.
 BENCHES := core wake bank buffer divider pd
-CODES_core := --at code=0$(comma)16$(comma)31
 CODES_wake := --at code=0
-CODES_bank := --at code=0$(comma)16$(comma)31
 
 crossings: build
 	mkdir -p runs/crossings

@@ -44,8 +44,10 @@ Core
   40 ns. The slow node was the gate of tail leg 4. At ss, -40 C and 1.62 V, VBN (0.81 V) leaves
   the leg's 1 um pass nfet below its body-raised threshold and the 1 um pass pfet barely on, so
   the leg's 0.4 pF gate took about 200 ns to reach VBN. The pass devices are now 4 um (nfet) and
-  8 um (pfet). The gate then settles within 60 ns and the amplitude is flat from about 80 ns
-  (`runs/settle_slow_cold.txt`).
+  8 um (pfet). The 1 us run of the extracted core at slow_cold, code 16 (`make settle`,
+  `runs/settle_slow_cold.txt`) then reads 1.077 V at 100 ns, 1.083 V at 150 ns and 1.084 V from
+  250 ns to 1 us, so the core bench's window (100 to 150 ns) holds 99.9% of the final amplitude; the
+  leg's gate is within 4 mV of its final value at 100 ns.
 - **Bank Q of 23.8 at slow_hot, code 16.** The on-state switch resistance rises at ss, 85 C and
   1.62 V. The unit switch was widened from 3 to 4 um, which gives Q 36 there and raises the off-to-on
   ratio from 0.19 to 0.21 (0.24 at fast_hot, within the 0.25 budget).
@@ -131,6 +133,16 @@ Buffer and divider
   second stage that carries the keepers, and an output stage with a supply header of its own. The
   clock-gate pfets are 4 um and the latches wn=2, wp=5. The divider then divides at 3.4 GHz at every
   corner and crossing (row divider_margin, `make crossings`).
+- **DIVI toggled at release, before the tank swung.** The crossings' wake runs showed two or three
+  DIVI edges within 4 ns of PD falling, about 20 ns before the tank swung. Both buffer sides leave
+  power-down from the same state, so CKP and CKN both rise and both latches are transparent until
+  the keepers resolve (the divider bench with its drive set to zero, tt: both clocks at VDD for
+  2 ns after release and apart by 8 ns). A stronger keeper on one side did not help: both clocks
+  still sat high for 2.6 ns and DIVI rose twice. The divider now takes a delayed copy of PD (60 kohm
+  and 200 fF, squared by two inverters) for its clock gates and latch resets, which frees it 8.2 to
+  16.0 ns after PD falls (divider bench, release_ns, fast_hot to slow_cold). The wake bench at tt
+  then shows no DIVI edge before the tank swings at either release, and READY comes at 188.4 ns
+  as before.
 
 Sequencer
 ---------

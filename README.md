@@ -32,8 +32,8 @@ capacitance then stay nearly flat across the band.
 | CLK32 | in | 32 MHz sequencer clock |
 | CODE0 to CODE4 | in | bank code, static; 0 is the highest frequency |
 | READY | out | high once the amplitude has settled and the tank is seen oscillating |
-| CKP, CKN | out | buffered oscillation, rail to rail |
-| DIVI, DIVQ | out | divide-by-two in quadrature, about 1.22 GHz |
+| CKP, CKN | out | buffered oscillation, rail to rail; CKP in phase with TP |
+| DIVI, DIVQ | out | divide-by-two in quadrature, about 1.22 GHz; held reset for 8 to 16 ns after PD falls, valid once READY is high |
 | TP, TN | test | tank nodes, brought out for benches (start-up seed, probing); left open in use |
 
 ## Results
@@ -85,6 +85,12 @@ list, `signoff/pending`.
   frequency, amplitude and READY time.
 - `make test` runs what CI runs: the measurement tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`.
+- Runs outside CI, each recorded in `runs/` with the command that made it: `make crossings` (each
+  block's shortest bench at six crossings, `runs/crossings/`), `make settle` (the core for 1 us at
+  slow_cold), `make mismatch` (the trim's 5 mismatch samples at slow_hot and slow_cold),
+  `make tank-load` (the core's load on the tank, extracted and schematic), `make units` (each drawn
+  device alone through DRC, LVS and extraction) and `make sweep` (every code at four corners).
+  doc/corners.rst and doc/layout.rst sum them up.
 
 ## Layout of the repository
 
