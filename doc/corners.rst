@@ -3,9 +3,11 @@ Corners, crossings, settling and mismatch
 
 The four corners of the specification (tt, slow_cold, slow_hot, fast_hot) are judged in CI by
 `signoff run signoff/alyto.toml`; the README's results table gives the worst figure of each row.
-This page holds the runs made once, outside CI, each recorded in `runs/` by the make target named
-in its first line. Every figure below is from the extracted core (Magic's capacitance extraction
-of `layout/core.py`) with the other blocks on their schematics.
+This page holds the runs made once, outside CI, each recorded in `runs/` by the make target named in
+its first line. The settling and mismatch runs were made before the divider's release delay (R21)
+was added; that change is inside alyto_div2 alone, which is off the tank's path. Every figure below
+is from the extracted core (Magic's capacitance extraction of `layout/core.py`) with the other
+blocks on their schematics.
 
 Crossings
 ---------
@@ -32,7 +34,7 @@ corner the resistors and MIM stay nominal.
      - 2.232 GHz
      - 1.156 V
      - 1.600 V
-     - 45.4 ns
+     - 45.0 ns
      - 188.5 ns
      - 82.4 deg
      - 1.9997
@@ -42,7 +44,7 @@ corner the resistors and MIM stay nominal.
      - 2.119 GHz
      - 1.163 V
      - 1.949 V
-     - 40.4 ns
+     - 40.5 ns
      - 188.4 ns
      - 93.9 deg
      - 1.9999
@@ -62,7 +64,7 @@ corner the resistors and MIM stay nominal.
      - 2.044 GHz
      - 1.080 V
      - 1.775 V
-     - 42.3 ns
+     - 42.0 ns
      - 188.4 ns
      - 92.4 deg
      - 1.9997
@@ -82,7 +84,7 @@ corner the resistors and MIM stay nominal.
      - 2.020 GHz
      - 1.080 V
      - 1.949 V
-     - 42.3 ns
+     - 42.6 ns
      - 188.4 ns
      - 96.4 deg
      - 1.9996
