@@ -7,8 +7,8 @@
 * RELEASE DELAY
 * Both buffer outputs leave power-down high and stay so until the buffer's keepers resolve (about
 * 4 ns at tt), and with both clocks high both latches are transparent and the divider runs free.
-* The divider is held reset and gated for about 8 ns more than the buffer; the tank swings 20 ns
-* after release at the soonest, so no edge of the oscillation is lost.
+* The divider is held reset and gated until 8 to 16 ns after PD falls (divider bench, release_ns),
+* and the tank first swings 18 to 25 ns after release (crossings' wake runs): it is free before.
 XRPD PD PDR VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ about 60 kohm, with the capacitor 12 ns
 XCPD PDR VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF
 XMPR1 PDRB PDR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the slow ramp, small so its crowbar current is small
