@@ -29,7 +29,7 @@ Findings on the plan
      - A series nfet in alyto_bias opens IBIAS in power-down, and only VBN is clamped. The pd
        bench feeds IBIAS from a kit pfet mirror on the macro's VDD and counts its current.
      - Row pd_current (pd.idd_ua at fast_hot).
-     - fixed: 0.063 uA at fast_hot
+     - fixed: 0.067 uA at fast_hot
    * - R2
      - The sequencer's sleep current was invisible (d_cosim draws none) and its flops kept toggling
        on CLK32.
@@ -38,7 +38,7 @@ Findings on the plan
        an and2 gate. The pd bench runs the sequencer as its synthesised kit-cell netlist and prints
        the logic's share (pd.idd_logic_ua).
      - Row pd_current with the logic as kit cells and CLK32 running.
-     - fixed: 0.063 uA in all, of which the logic 0.011 uA
+     - fixed: 0.067 uA in all, of which the logic 0.011 uA
    * - R3
      - The planned tail could not reach 0.8 V at the bottom of the band.
      - high
@@ -46,7 +46,7 @@ Findings on the plan
        resistance at code 31 is higher than budgeted and the tail was set to 0.94 to 1.58 mA to
        keep the swing at 1.3 V or less.
      - Row amplitude at codes 0, 16 and 31, every corner; row active_power at tt.
-     - fixed: at least 1.087 V (slow_cold, code 31); 4.00 mW at tt
+     - fixed: at least 1.028 V (slow_hot, code 31, extracted core); 4.53 mW at tt
    * - R4
      - One bias resistor per unit node cost about 40% of the tank's parallel resistance.
      - high
@@ -54,7 +54,7 @@ Findings on the plan
        res_high_po.
      - Project rows bank_shunt (bank bench, code 0) and bank_q (codes 0, 16, 31); row amplitude
        at code 0, slow_hot.
-     - fixed: 36.0 kohm and Q 36.0 at worst; amplitude at least 1.093 V at slow_hot over every code (make sweep)
+     - fixed on the schematic bank: 33.9 kohm and Q 34.4 at worst (CI); amplitude at least 1.093 V at slow_hot over every code (make sweep, schematic before the layout); the drawn bank is R20
    * - R5
      - Off bank switches saw about 2.5 V from gate to drain with their nodes biased at VDD.
      - medium
@@ -69,7 +69,7 @@ Findings on the plan
        with wiring), Cu is 12 fF and the off-to-on ratio 0.19.
      - Rows band_top and band_bottom at every corner; the recorded sweep `make sweep` for the
        step near 2.44 GHz.
-     - fixed: code 0 at least 2.700 GHz (slow_hot), code 31 at most 2.229 GHz (fast_hot); every corner monotonic, largest step within 50 MHz of 2.44 GHz 22.6 MHz (slow_cold, make sweep)
+     - fixed: code 0 at least 2.725 GHz (slow_hot), code 31 at most 2.179 GHz (fast_hot), both on the extracted core; every corner monotonic, largest step within 50 MHz of 2.44 GHz 22.6 MHz (slow_cold, make sweep, schematic before the layout)
    * - R7
      - A tail leg switched by CODE4 alone sat on the trim target.
      - medium
@@ -77,7 +77,7 @@ Findings on the plan
        rows run at codes 0, 16 and 31.
      - Rows trim and trim_mismatch at every corner; codes 15 and 16 in the recorded sweep. The
        comparison with the model waits for the model.
-     - trim 15.3 MHz at worst (slow_hot), 9.1 MHz over 5 mismatch samples; codes 15 and 16 at 2.418 and 2.398 GHz at tt (make sweep); the model comparison is not built yet
+     - trim 18.8 MHz at worst (tt, extracted core), 17.8 MHz over 5 mismatch samples at tt; codes 15 and 16 at 2.418 and 2.398 GHz at tt (make sweep, schematic before the layout); the model comparison is not built yet
    * - R8
      - The model missed loads that move its frequency by more than 0.4%.
      - high
@@ -106,7 +106,9 @@ Findings on the plan
      - medium
      - Benches save only the nodes that they measure. The planted fault aims at the AC bank bench.
        The core bench runs 150 ns and the wake bench both releases in one 536 ns run.
-     - CI's log gives each check's time: the spec checks took 847 s on 8 cores, the planted fault 2 s
+     - CI's log gives each check's time. With the extracted core the spec checks took 5078 s on 8
+       cores shared with a second CI run, and the planted faults 2 s and 4 s; the wake, dead and
+       trim benches allow 60 minutes a run.
      - fixed
 
 Changes to the plan since the review
@@ -190,8 +192,8 @@ against the next issues (R12 to R19). R20 and R21 were found while closing them.
        of an ideal loop (tests/test_buffer_loop.py).
      - Locked row buffer_stability (buffer.pm_deg at least 60 degrees, every corner); the
        crossings record.
-     - met: at least 83.3 degrees (slow_cold, crossover 110 MHz) at the corners, 82.4 degrees at
-       the crossings
+     - met: at least 83.3 degrees (slow_cold, crossover 110 MHz) at the corners in CI, 82.4 degrees
+       at the crossings
    * - R13
      - The crossings were not run, and the band's edges are tightest there.
      - medium
@@ -226,7 +228,9 @@ against the next issues (R12 to R19). R20 and R21 were found while closing them.
      - medium
      - The trim is to fit the model's equations (next issue).
      - Rows trim and trim_mismatch; `make mismatch` at slow_hot and slow_cold.
-     - open until the model issue; see the mismatch record in doc/corners.rst
+     - on the extracted core slow_hot now picks the best code (1.3 MHz), but tt and fast_hot land
+       18.8 and 17.4 MHz off, where the schematic's code shape mispredicts by 10 to 14 MHz; within
+       the row, and the fit to the model comes with the model issue
    * - R17
      - Decks that measure/ writes probed inner nets by their hierarchical names, which do not
        exist in the flat extraction, so trim and pnoise would stop.
@@ -236,7 +240,8 @@ against the next issues (R12 to R19). R20 and R21 were found while closing them.
        hierarchical case). The top cell labels TAIL, GATE0 to GATE4 and the bank's x0, y0, x4
        and y4 nets.
      - Rows trim and trim_mismatch, and the pnoise bench, on the extracted core at every corner.
-     - fixed: trim and pnoise run on the extraction
+     - fixed: trim (every corner and sample) and pnoise run on the extraction in CI, and the
+       report's notes list alyto_core among no schematic cells
    * - R18
      - A model fault planted in the bank's schematic can't move the model once the core is
        drawn.

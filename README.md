@@ -38,37 +38,52 @@ capacitance then stay nearly flat across the band.
 
 ## Results
 
-Figures from `signoff run signoff/alyto.toml` (CI) on the schematic, since the core is not drawn
-yet. Each row is the worst over the corners tt, slow_cold, slow_hot and fast_hot unless the row
-names fewer. Phase noise is an estimate from .noise in Leeson's form, not a periodic noise
-analysis.
+Figures from `signoff run signoff/alyto.toml` and `signoff run signoff/alyto_core.toml` in CI
+(`.ci/run` on a clean clone). The core rows run on the extracted core (Magic's capacitance
+extraction of `layout/core.py`, with the bias, buffer, divider and sequencer on their schematics);
+the bank rows run on the bank's schematic. Each row is the worst over the corners tt, slow_cold,
+slow_hot and fast_hot unless the row names fewer. Phase noise is an estimate from .noise in
+Leeson's form, not a periodic noise analysis.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
 | spiral Q at 2.44 GHz (tank bench) | 7.029 to 7.171 | 7.084 | model file | spiral model |
 | spiral self-resonance | 14.014 to 14.586 GHz | 14.27 GHz | model file | spiral model |
-| differential amplitude, codes 0, 16, 31 | at least 0.8 V | 1.087 V | slow_cold, code 31 | schematic |
-| band top, code 0 | at least 2.60 GHz | 2.700 GHz | slow_hot | schematic |
-| band bottom, code 31 | at most 2.30 GHz | 2.229 GHz | fast_hot | schematic |
-| start-up to 90% amplitude | at most 250 ns | 45.5 ns | slow_cold, code 31 | schematic |
-| trim error | at most 20 MHz | 15.3 MHz | slow_hot | schematic |
-| trim error, 5 mismatch samples | at most 20 MHz | 9.1 MHz | tt | schematic |
-| READY after release | at most 250 ns | 188.5 ns | slow_cold | schematic, RTL co-simulated |
-| READY after 90% amplitude | at least 0 ns | 151.6 ns | slow_cold | schematic, RTL co-simulated |
-| divided output at typical | 1150 to 1300 MHz | 1199 MHz | tt | schematic, RTL co-simulated |
-| divide ratio | 1.998 to 2.002 | 2.000 | every corner | schematic, RTL co-simulated |
-| active power | at most 7 mW | 4.00 mW | tt | schematic, RTL co-simulated |
-| power-down current | at most 2 uA | 0.063 uA | fast_hot | schematic, sequencer as kit cells |
-| phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | -110.9 dBc/Hz | tt | estimate from .noise, schematic |
-| device voltage (own row) | at most 1.98 V | 2.000 V (missed) | fast_hot, code 31 | schematic |
-| bank Q (own row) | at least 25 | 36.0 | slow_hot, code 31 | schematic |
-| off bank shunt resistance (own row) | at least 25 kohm | 36.0 kohm | fast_hot | schematic |
-| READY with a dead tank (own row) | at most 0.18 V | 0.1 uV | fast_hot | schematic, RTL co-simulated |
+| differential amplitude, codes 0, 16, 31 | at least 0.8 V | 1.028 V | slow_hot, code 31 | extracted core |
+| band top, code 0 | at least 2.60 GHz | 2.725 GHz | slow_hot | extracted core |
+| band bottom, code 31 | at most 2.30 GHz | 2.179 GHz | fast_hot | extracted core |
+| start-up to 90% amplitude | at most 250 ns | 45.7 ns | slow_cold, code 31 | extracted core |
+| buffer loop phase margin | at least 60 degrees | 83.3 degrees | slow_cold | schematic |
+| trim error | at most 20 MHz | 18.8 MHz | tt | extracted core |
+| trim error, 5 mismatch samples | at most 20 MHz | 17.8 MHz | tt, sample 1 | extracted core |
+| READY after release | at most 250 ns | 188.5 ns | slow_cold | extracted core, RTL co-simulated |
+| READY after 90% amplitude | at least 0 ns | 150.7 ns | slow_cold | extracted core, RTL co-simulated |
+| divided output at typical | 1150 to 1300 MHz | 1180 MHz | tt | extracted core, RTL co-simulated |
+| divide ratio | 1.998 to 2.002 | 2.000 | every corner | extracted core, RTL co-simulated |
+| active power | at most 7 mW | 4.53 mW | tt | extracted core, RTL co-simulated |
+| power-down current | at most 2 uA | 0.067 uA | fast_hot | extracted core, sequencer as kit cells |
+| phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | -110.8 dBc/Hz | tt | estimate from .noise, extracted core |
+| device voltage (own row) | at most 1.98 V | 1.951 V | fast_hot, code 31 | extracted core |
+| bank Q (own row) | at least 25 | 34.4 | slow_hot, code 31 | schematic bank |
+| off bank shunt resistance (own row) | at least 25 kohm | 33.9 kohm | fast_hot | schematic bank |
+| READY with a dead tank (own row) | at most 0.18 V | 0.1 uV | fast_hot | extracted core, RTL co-simulated |
+| divider at 3.4 GHz (own row) | 1.998 to 2.002 | 1.9996 | slow_hot | schematic buffer and divider |
+| core's load on the tank, code 0 (own row, alyto_core) | at most 440 fF | 414.4 fF | slow_hot | extracted core |
 
-The model agreement, the sequencer's own bench and reset test, and the OpenROAD flow rows are
-not built yet and stand in `signoff/pending`, as does the device-voltage row.
+`signoff/alyto_core.toml` passes Magic's and KLayout's DRC and netgen's LVS of the drawn core (174
+devices, 10 ports); its planted fault, the pair drawn at its old width, is caught by row
+tank_load. The model agreement, the sequencer's own bench and reset test, and the OpenROAD flow
+rows are not built yet and stand in `signoff/pending`, with the drawn bank's shunt resistance
+(about 17 kohm a side extracted, against the 25 kohm that the own row holds on the schematic
+bank).
 
-The recorded sweep of every code (`make sweep`, core bench, schematic) is in
+The trim still fits the typical code shape of the schematic sweep. On the extracted core it lands
+18.8 MHz from 2.44 GHz at tt and 17.4 MHz at fast_hot, within the row; the fit to the model's
+equations comes with the model. The crossings, the 1 us settling run and the mismatch runs at
+slow_hot and slow_cold are recorded in `runs/` and summed up in doc/corners.rst; the drawn core is
+described in doc/layout.rst.
+
+The recorded sweep of every code (`make sweep`, core bench, schematic before the layout) is in
 `runs/core_sweep.csv` and `runs/core_sweep.txt`. Every corner is monotonic, and the largest step
 within 50 MHz of 2.44 GHz is 22.6 MHz (slow_cold).
 
