@@ -6,8 +6,8 @@ locked rows and by arithmetic on the spiral model and the kit's corner files. Ea
 names the case that fails, its severity, the fix and the run that shows it fixed. Severity is
 high where a locked row fails, or passes falsely, as planned, and medium where a row is at risk or
 a figure is measured wrongly. Runs are `signoff run signoff/alyto.toml` (CI) unless the line says
-otherwise. Figures of R1 to R11 were from the schematic before the core was drawn, unless the
-line says extracted; R12 onwards run on the extracted core.
+otherwise. Since the core was drawn, CI runs every core row on its extraction, and a figure
+from a schematic (the bank bench, the buffer and divider benches, the recorded sweep) says so.
 
 Findings on the plan
 --------------------
