@@ -36,7 +36,7 @@ XMP3N CKP S2N VSW2 VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 p
 XMN3N CKP S2N VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ same ratio as the first stage
 
 * CROSS-COUPLED KEEPERS
-* With no signal they hold the two sides apart, so the divider never sees both clocks low and runs
+* With no signal they hold the two sides apart, so the divider never sees both clocks high and runs
 * free. They sit on the second stage, whose input idles at its own trip point.
 XMPXP S2P S2N VSW1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a quarter of the second stage
 XMNXP S2P S2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
