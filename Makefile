@@ -107,7 +107,6 @@ BENCHES := core wake bank buffer divider pd
 CODES_wake := --at code=0
 
 crossings: build
-	mkdir -p runs/crossings
 	status=0; for bench in $(BENCHES); do \
 		$(MAKE) --no-print-directory crossing-$$bench || status=1; \
 	done; exit $$status

@@ -1,4 +1,4 @@
-"""The buffer bench's loop arithmetic against the closed form of an ideal loop."""
+"""The buffer bench's loop measurement and arithmetic against the closed form of an ideal loop."""
 
 import re
 import subprocess
@@ -8,16 +8,17 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).with_name("cases") / "ideal_loop.sp"
 
 
-def bench_arithmetic():
-    """The lines of benches/buffer.sp that open the loop and combine the two injections."""
+def bench_loop():
+    """The .control lines of benches/buffer.sp from the two AC runs to the combined loop gain,
+    with the buffer's nodes named as the ideal case names them."""
     text = (ROOT / "benches/buffer.sp").read_text()
-    start = text.index("* LOOP OPENED AT THE RESISTOR")
+    start = text.index(".control\n") + len(".control\n")
     end = text.index("let loop_mag")
-    return text[start:end]
+    return text[start:end].replace("xbuf.midp", "o").replace("xbuf.inp", "i")
 
 
-def test_bench_arithmetic_gives_the_ideal_loop_gain(tmp_path):
-    deck = CASE.read_text().replace("* BENCH ARITHMETIC\n", bench_arithmetic())
+def test_bench_loop_gives_the_ideal_loop_gain(tmp_path):
+    deck = CASE.read_text().replace("* BENCH MEASUREMENT AND ARITHMETIC\n", bench_loop())
     (tmp_path / "loop.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     found = re.search(r"^err_max\s*=\s*(\S+)", run.stdout, re.M)
