@@ -28,6 +28,8 @@ CLDA act 0 10f
 
 .save v(tp) v(tn) v(xcore.tail) v(xcore.xbank.x0) v(xcore.xbank.y0) v(xcore.xbank.x4) v(xcore.xbank.y4)
 + v(xcore.gate0) v(xcore.gate4) i(vdd)
+* KLU in transient decks only: it breaks .noise.
+.options klu
 .tran 1p {tstop} 0 4p
 
 .control

@@ -16,6 +16,8 @@ XTOP vdd 0 ibias pd clk32 code0 code1 code2 code3 code4 ready ckp ckn divi divq 
 ISEED tp tn dc 0 trrandom(2 50p 0 {iseed} 0)
 
 .save v(ready) v(divi)
+* KLU in transient decks only: it breaks .noise.
+.options klu
 .tran 1p {tstop} 0 20p
 .meas tran ready_max_v max v(ready) from={trel} to={tstop}
 .end

@@ -27,6 +27,8 @@ CLDQ divq 0 10f
 CLDA act 0 10f
 
 .save v(tp) v(tn) v(vbn) v(xcore.leg4) v(xcore.xbank.x4) i(vdd)
+* KLU in transient decks only: it breaks .noise.
+.options klu
 .tran 1p {tstop} 0 4p
 
 * ENVELOPE AND SLOW NODES
