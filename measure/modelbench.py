@@ -11,14 +11,15 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import corerun, figures, model, resonance, wave
+from . import corerun, figures, model, wave
 from .model import BITS, CODES, PAIRS, capacitance, conductance, tanh_conductance
 
 ROOT = corerun.ROOT
 COMPARED = (0, 16, 31)
 # Driven once more, at one amplitude, in the last round: the pair's terms do not follow the tail
-# current alone, and the trim works among the middle codes.
-EXTRA = (4, 8, 10, 12, 14, 20, 24)
+# current alone, and the trim works among the middle codes. CI drives the nominal code alone; make
+# model-typical, whose parameter set the trim uses, drives all seven.
+EXTRA = tuple(int(code) for code in os.environ.get("ALYTO_MODEL_EXTRA", "12").split())
 # make model-checks compares the model with the core at these codes too.
 CHECKED = tuple(int(code) for code in os.environ.get("ALYTO_MODEL_CHECK", "").split())
 F_AC = 2.44e9
@@ -29,7 +30,10 @@ WITH_BUFFER = os.environ.get("ALYTO_MODEL_BUFFER", "1") == "1"
 JOBS = 3  # ngspice runs at once, one thread each
 SWING_RATIO = 0.85  # the second drive amplitude, for the amplitude term
 ROUNDS = 5
-CONVERGED_F, CONVERGED_A = 5e-4, 0.01
+TYPICAL = ROOT / "measure/model_typical.json"  # the first round's operating points
+# The 10 ns rounds resolve the frequency to about 0.1%: from the typical start they can alternate
+# between two points 0.06% apart at tt, code 16, and the settled round moves them by up to 0.4%.
+CONVERGED_F, CONVERGED_A = 1e-3, 0.01
 KICK = 0.5e-3  # differential current pulse that starts the core and the model near full swing
 SETTLED, STOP = 100e-9, 150e-9  # the core bench's window
 MODEL_STOP = 45e-9
@@ -181,6 +185,7 @@ def driven(folder, header, netlist, code, amplitude, frequency, tag, settle=DRIV
     stop = settle + DRIVE_CYCLES / frequency
     deck = blocks(header, netlist, code, 0, WITH_BUFFER).replace("{title}", f"driven {tag}") + f"""VDRV tp tn dc 0 sin(0 {amplitude:.6g} {frequency:.8g})
 .save v(tp) v(tn) i(vip) i(vin)
+.options klu
 .tran 1p {stop:.6g} 0 {TMAX:g}
 .control
 set num_threads=1
@@ -312,8 +317,11 @@ def describe(pool, folder, header, netlist):
         return {code: [(points[code][0] * level, points[code][1], jobs[(code, index)].result())
                        for index, level in enumerate((1.0, SWING_RATIO))] for code in COMPARED}
 
-    # FIRST GUESS: the tail-off capacitance at each code, 1.1 V
-    points = {code: (1.1, resonance.frequency(2 * off[code].imag / (2 * np.pi * F_AC))) for code in COMPARED}
+    # FIRST GUESS
+    # The committed typical set's balance lands within a few percent at any corner, so the rounds
+    # start near the answer. Only the operating points come from it, never a parameter.
+    typical = model.load(TYPICAL)
+    points = {code: model.balance(typical, code) for code in COMPARED}
     history = []
     for round_ in range(ROUNDS):
         params = parameters(bank, currents, small_signal, drive(points, f"driven_{round_}", DRIVE_SETTLE))
@@ -344,6 +352,7 @@ def kicked(folder, name, text, start, stop):
     """Run a deck whose tank starts from a current kick; frequency and amplitude of the settled swing."""
     deck = text + f"""IKICK tp tn pwl(0 0 0.1n {KICK:g} 0.3n {KICK:g} 0.4n 0)
 .save v(tp) v(tn)
+.options klu
 .tran 1p {stop:g} 0 {TMAX:g}
 .control
 set num_threads=1
