@@ -122,7 +122,7 @@ settle: build
 	$(call record,signoff sim tools/long.toml settle --corner slow_cold --out build/records/settle,runs/settle_slow_cold.txt)
 
 # Phase noise at code 12 from the impulse sensitivity function of the extracted core at tt, the
-# cross-check of CI's low-frequency lines. About 50 CPU minutes, three cores.
+# cross-check of CI's low-frequency lines. About 40 CPU minutes, three cores.
 isf: build
 	$(call record,signoff sim tools/isf.toml isf --corner tt --out build/records/isf,runs/isf_tt_code12.txt)
 
