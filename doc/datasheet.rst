@@ -171,6 +171,11 @@ one. The source says which netlist made the figure.
      - -110.8 dBc/Hz, an estimate
      - tt only
      - estimate from .noise in Leeson's form, extracted core, pnoise bench
+   * - phase noise at 1 MHz from the low-frequency lines, code 12 (not met)
+     - at most -113 dBc/Hz
+     - -82.4 dBc/Hz, an estimate
+     - tt only
+     - pushing from core runs and .noise of the tail, extracted core, lfnoise bench
    * - phase margin of the buffer's self-bias loop
      - at least 60 degrees
      - 91.8 degrees
@@ -222,10 +227,69 @@ one. The source says which netlist made the figure.
      - 0.315 ns (slow), 0.205 ns (fast), 0 violations
      - OpenROAD flow, sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95
 
-The phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the noise factor
-comes from a .noise run at the balanced operating point and the loaded Q from an AC run with the
-tail off, in Leeson's form with the measured amplitude. The spiral model itself gives Q 7.084 at
-2.44 GHz and self-resonates at 14.27 GHz (tank check).
+The spiral model itself gives Q 7.084 at 2.44 GHz and self-resonates at 14.27 GHz (tank check).
+
+Phase noise
+-----------
+
+The phase noise at 1 MHz offset is set today by the tail current's low-frequency noise, which the
+frequency pushing turns into phase noise. The white part near the carrier is 30 dB lower. Three
+figures are given, each from its own method. ngspice has no periodic noise analysis, so every one
+is an estimate built from .noise and transient runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - figure at 1 MHz, tt, code 12 unless noted
+     - dBc/Hz
+     - method and run
+   * - total
+     - -82.4
+     - impulse sensitivity function of the tank, the pair and the tail node at 16 phases, with
+       noise densities from .noise (`make isf`, runs/isf_tt_code12.txt, extracted core)
+   * - white part of it (tank loss -116.5, pair -118.7, tail near 2f -127.2)
+     - -114.2
+     - the same run
+   * - low-frequency lines in all
+     - -82.4
+     - lfnoise bench in CI: pushing 202.7 MHz/mA from two core runs, tail noise split by .noise
+       (extracted core)
+   * - Leeson's form, code 16 (the specification's stretch row)
+     - -110.8
+     - pnoise bench in CI: noise factor from .noise at the balanced point, loaded Q from an AC run
+       (extracted core); it leaves out the low-frequency lines
+
+The low-frequency lines (lfnoise, CI) are listed below with the conditions that they assume. The
+reference is the bench's kit pfet mirror (w 4, l 1) fed by a noiseless 20 uA, on the macro's own
+supply. The supply carries 50 nV/rtHz at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - line
+     - dBc/Hz
+     - density at 1 MHz
+   * - bias diode's noise through VBN, mirrored into the tail
+     - -82.7
+     - 2.6e-19 A^2/Hz at the tail
+   * - the bench's reference mirror
+     - -95.1
+     - 1.5e-20 A^2/Hz at the tail
+   * - tail's own flicker noise
+     - -100.7
+     - 4.2e-21 A^2/Hz
+   * - tail's own white noise
+     - -109.0
+     - 6.2e-22 A^2/Hz
+   * - supply, 13.3 MHz/V of pushing
+     - -126.5
+     - (50 nV/rtHz)^2
+
+The project's own row phase_noise_lf holds the low-frequency lines to -113 dBc/Hz, so that the
+total meets -110 with the white part. It is not met, and it stands in signoff/pending.
+doc/failures.rst records the design attempts so far.
 
 The drawn bank's bias resistors shunt each tank side with about 17 kohm at code 0 after extraction
 (tt, bank alone), against the 25 kohm that the bank_shunt figure holds on the schematic bank. The

@@ -403,3 +403,118 @@ bench's recorded runs at each corner. Its findings, R22 to R25, were worked thro
      - The deck of build/records/mismatch at slow_hot sample 2, code 10, run with signoff's
        start-up file.
      - not a fault
+
+Review of the next phase
+------------------------
+
+The built macro was run again on a fresh clone and read, and the plan for the work beyond the
+specification (the phase noise as the field measures it, the other blocks drawn, the calibration
+loop, the whole macro) was given with the specification and the built design to a fresh reader.
+R26 to R30 are that reader's. R31 came from a second phase-noise method run at review, the impulse
+sensitivity function on the extracted core, and R32 to R36 from one more reader of the plan's
+answer to it. The phase-noise work carries R30 to R35 and R26's circuit change. R27, R29 and R36
+go with the calibration mode, and R28 with the drawn bias, buffer and divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 29 20 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R26
+     - A tail leg switched at its gate takes its gate charge from VBN, so a code step while
+       oscillating (12 to 16, 15 to 16, 0 to 31) drops VBN by 0.2 to 0.35 V at slow_cold and the
+       oscillation collapses.
+     - high
+     - Every leg's gate stays on VBN and a series nfet in each leg's drain, driven by its bit,
+       switches it. It is drawn once, with the tail that the phase-noise budget needs.
+     - Code-step runs on the extracted core at slow_cold and fast_hot (calibration mode).
+     - open: not built. The tail that meets the budget is not chosen yet (doc/failures.rst,
+       attempts at the low-frequency budget), and the drain switches are drawn with it
+   * - R27
+     - A bit that turns off re-biases its x and y nodes from MID, which runs on nanoamps, so the
+       frequency reads 3 to 6 MHz low for microseconds after a step.
+     - high
+     - MID driven by a few microamps while calibrating, off in power-down.
+     - Recorded runs of the bias, tail and bank stepped through a search's codes.
+     - open: calibration mode
+   * - R28
+     - The plan spent 50 fF a side on drawing that band_top has only 26 fF for at the worst
+       crossing (ff, 85 C, 1.62 V).
+     - high
+     - 26 fF a side for all further drawing: 10 for the buffer's input and wiring, 10 for the top
+       wiring, 6 held back; more is paid for with a narrower pair.
+     - The buffer's own row; band_top on the extraction at every corner and crossing.
+     - open: drawn bias, buffer and divider
+   * - R29
+     - A step target below the band's average step is out of reach, and a 4 MHz count leaves the
+       loop no margin at slow_hot.
+     - medium
+     - No step target. The last comparison counts over 128 CLK32 cycles, and the loop's bench
+       reads tables from the extraction.
+     - `make sweep` on the extraction at four corners and three crossings, recorded.
+     - open: calibration mode
+   * - R30
+     - CI ran 70 to 85 minutes on 8 cores (596 CPU minutes at review), and a closed-loop
+       co-simulation would add hours.
+     - high
+     - The model bench starts its rounds from the committed typical set's balance, stops them at
+       0.1%, and drives one extra code in CI (all seven in `make model-typical`). Transient benches
+       run on KLU, and the wake bench at a T/70 step. Long runs stay recorded make targets.
+     - CI's time and each bench's share in the README.
+     - partly fixed: see the README for CI's time at this commit
+   * - R31
+     - The Leeson estimate misses the tail's low-frequency noise through the pushing, which sets
+       the phase noise at 1 MHz (about -83 dBc/Hz at review).
+     - high
+     - Bench lfnoise in CI at tt and code 12 prints each line (pushing from two core runs, the tail
+       current's noise split by .noise, the supply pushing), and its own row holds their sum. The
+       recorded ISF run (`make isf`) gives the total and cross-checks the lines.
+     - Row phase_noise_lf; runs/isf_tt_code12.txt.
+     - measured: -82.4 dBc/Hz (lfnoise, extracted core); the row is pending
+   * - R32
+     - The levers as first planned could not reach the budget: the tail's own white noise through
+       the pushing already spends it, and the reference and the supply were left out.
+     - high
+     - The budget is written as lines, each printed by lfnoise: tail white, tail flicker, VBN
+       path, the bench's reference, the supply at 50 nV/rtHz (and the filter's resistor once
+       there is one).
+     - lfnoise at tt, code 12.
+     - measured: tail white -109.0, flicker -100.7, VBN path -82.7, reference -95.1, supply -126.5
+       dBc/Hz; four design attempts in doc/failures.rst, none built
+   * - R33
+     - A smaller pair with fixed MIM in its place has no band margin to spend.
+     - high
+     - Pair capacitance goes without replacement only as far as code 31 allows at the ss, -40 C,
+       1.62 V, passives-low crossing; at most about 10 fF into MIM; pushing measured on the
+       schematic first.
+     - Pushing runs on candidate pairs; the band at every corner and crossing on the extraction.
+     - measured on the schematic: 130 and 110 um pairs push as much at the same code; with MIM in
+       their place they gain 0.4 and 1.1 dB for 47 and 83 fF, beyond the 10 fF. Not taken
+   * - R34
+     - A VBN filter that is only bypassed still charges its capacitor from the 20 uA reference, so
+       wake-up and READY fail or pass falsely.
+     - high
+     - A charge path of its own, the bypass closed until VBN is within 0.3 mV, the clamp on the
+       capacitor's side.
+     - Recorded wake runs of 2 to 3 us at slow_cold, tt and fast_hot.
+     - open: on the schematic, VBN was 54, 184 and 17 mV off when the bypass opened at 170 ns (tt,
+       slow_cold, fast_hot) with the diode at 20 uA (doc/failures.rst, attempt 4)
+   * - R35
+     - A CI bench that adds the flicker line to the Leeson white part fails when the budget is met,
+       and both estimates ran at code 16.
+     - high
+     - The low-frequency lines get their own row at code 12; the total comes from the recorded ISF
+       run at code 12; the Leeson figure keeps its own name for the stretch row.
+     - Rows phase_noise and phase_noise_lf; runs/isf_tt_code12.txt.
+     - fixed: lfnoise and the ISF run work at code 12; the stretch row keeps its Leeson figure
+   * - R36
+     - Code steps kick a filtered VBN, and the kick decays over the filter's time constant.
+     - high
+     - The bypass is a control that the loop closes for each code step and its wait.
+     - Code-step runs with the filter at tt and slow_cold.
+     - open: calibration mode, once the filter is built

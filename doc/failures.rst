@@ -177,6 +177,93 @@ Model
   as in the core bench. The rounds that find the operating point keep 10 ns, and a last round
   settled for 60 ns sets the parameters.
 
+Phase noise
+-----------
+
+- **The Leeson estimate left out the tail's low-frequency noise.** The stretch row's -110.8 dBc/Hz
+  counts the noise near the carrier only. The tail current's noise at 1 MHz moves the frequency
+  through the pushing (203 MHz/mA at tt, code 12, extracted core), and the bias diode's flicker,
+  mirrored 61 times into the tail, sets it. The lfnoise bench now measures this line by line in CI
+  and reads -82.4 dBc/Hz (row phase_noise_lf, at most -113, pending). The recorded ISF run agrees
+  within 0.01 dB on each line.
+- **The supply line read 1167 MHz/V.** The bench's reference mirror has its diode on its own supply
+  and its output on VDD, so moving VDD alone moved IBIAS by about 10% for 20 mV. An on-chip reference
+  mirror shares the macro's supply, so the lfnoise bench moves the reference's supply with VDD and
+  the spirals' taps. The pushing is then 13.3 MHz/V, -126.5 dBc/Hz at 50 nV/rtHz.
+- **The model bench's rounds did not settle at tt.** Started from the committed typical set's
+  balance, the rounds alternated between two points 0.06% apart at code 16 and never met the 0.05%
+  test. The 10 ns rounds do not resolve the frequency better than about 0.1% (the settled last round
+  moves it by up to 0.4% at slow_cold), so they now stop at 0.1%.
+
+Attempts at the low-frequency budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lines must sum to -113 dBc/Hz or lower at tt, code 12. Every attempt below was simulated on the
+schematic core at tt, code 12 (2.588 GHz there, pushing 236 MHz/mA), with .noise of the tail bench's
+circuit and two pushing runs each. None is built, and row phase_noise_lf stays pending at -82.4
+dBc/Hz on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 10 10 10 10 18
+
+   * - attempt
+     - tail white
+     - tail flicker
+     - VBN path
+     - reference
+     - total
+     - cost
+   * - today's tail (w 2, l 0.5 fingers)
+     - -107.7
+     - -99.3
+     - -81.4
+     - -94.6
+     - -81.1
+     -
+   * - 1: source degeneration, 0.2 V (10 kohm a finger pair)
+     - -114.7
+     - -111.0
+     - -92.2
+     - -93.5
+     - -89.8
+     - 0.19 V of tail headroom at slow_cold
+   * - 2: longer tail (w 4, l 1 fingers)
+     - -108.0
+     - -104.7
+     - (in total)
+     - (in total)
+     - -85.0
+     - none measured
+   * - 3: pair of 110 um with 82.8 fF of MIM a side
+     - pushing 215 MHz/mA, 1.1 dB below the 156 um pair at the same frequency
+     -
+     -
+     -
+     -
+     - without the MIM, code 31 at the ss, -40 C, 1.62 V, passives-low crossing reaches only about
+       2.40 GHz (estimated from the extraction)
+   * - 4: 0.3 V degeneration on w 4, l 1 fingers, and a 4 Mohm, 10 pF low-pass on VBN with a bypass
+     - -116.6
+     - -120.1
+     - -124.4
+     - -145.8
+     - -114.3 (filter resistor -127.5)
+     - wake-up fails, see below
+
+- Degeneration cuts the tail's own noise and the VBN path, but not the bench's reference, which
+  it passes on at the same ratio. The budget needs a filter on VBN.
+- A narrower pair does not lower the pushing at the same code, because the frequency rises with it.
+  The fixed MIM that holds the frequency buys 0.4 to 1.1 dB, less than R33's 10 fF allows.
+- Attempt 4 meets the budget on noise but not at wake-up. With the bypass closed, VBN settles at
+  the degenerated diode's C/gm, hundreds of ns with 10 pF. When the bypass opened 170 ns after
+  release, VBN was 54 mV (tt), 184 mV (slow_cold) and 17 mV (fast_hot) from its final value,
+  against 0.3 mV. A diode run at ten times the reference through an internal mirror settles ten
+  times faster (0.8, 12 and 0.8 mV) with the same noise, but that mirror runs out of headroom at
+  slow_cold (7.6 uA a finger). The next attempt is a fast-charge stage that works at slow_cold,
+  or a larger resistor with a smaller capacitor, and then the tail drawn again with its legs switched
+  in their drains (R26).
+
 Sequencer
 ---------
 

@@ -53,12 +53,14 @@ Parameters
      - driven runs at two amplitudes
 
 The driven runs hold a sine across the tank nodes with the spirals in place and read the
-fundamental current into the core and buffer over 16 whole cycles. They start at 1.1 V and the
-tail-off resonance, and each round drives codes 0, 16 and 31 at the balance point that the model
-takes from the last round, until the points move by less than 0.05% in frequency and 1% in swing.
-A last round, settled for 60 ns, drives those codes again at both amplitudes and codes 4, 8, 10,
-12, 14, 20 and 24 at one, and sets the parameters. Between driven codes the pair's terms follow the
-tail current.
+fundamental current into the core and buffer over 16 whole cycles. They start at the balance of
+the committed typical set (measure/model_typical.json), and each round drives codes 0, 16 and 31 at
+the balance point that the model takes from the last round, until the points move by less than
+0.1% in frequency and 1% in swing. These rounds settle for 10 ns only, so they do not resolve the
+point better than about 0.1%. A last round, settled for 60 ns, drives those codes again at both
+amplitudes and code 12 at one, and sets the parameters. `make model-typical`, whose set the trim
+uses, drives codes 4, 8, 10, 12, 14, 20 and 24 in that round. Between driven codes the pair's terms
+follow the tail current.
 
 Comparison with the core
 ------------------------
