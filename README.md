@@ -64,6 +64,7 @@ in Leeson's form, not a periodic noise analysis. doc/datasheet.rst gives the typ
 | active power, code 12 | at most 7 mW | 4.45 mW | tt | extracted core, RTL co-simulated |
 | power-down current | at most 2 uA | 0.072 uA | fast_hot | extracted core, sequencer as its routed kit cells |
 | phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | -110.8 dBc/Hz | tt | estimate from .noise, extracted core |
+| phase noise at 1 MHz, low-frequency lines, code 12 (own row, pending) | at most -113 dBc/Hz | -82.4 dBc/Hz | tt | pushing from core runs and .noise of the tail, extracted core |
 | sequencer's own bench | 0 failed checks | 0 of 425 | Icarus | RTL |
 | unknown outputs after reset | 0 | 0 of 3200 samples | Icarus | RTL |
 | setup slack, routed sequencer | at least 0 ns | 0.315 ns | slow Liberty, 5% derate | OpenROAD flow |
@@ -81,9 +82,16 @@ in Leeson's form, not a periodic noise analysis. doc/datasheet.rst gives the typ
 devices, 10 ports); its planted fault, the pair drawn at its old width, is caught by row
 tank_load. The planted faults of signoff/alyto.toml are caught by their rows: the bank's bias lines
 shorted (bank_shunt), the bias diode drawn at 0.15 um (tail_finger, which holds the model's tail
-parameter) and the sequencer's flag set on the first ACT edge (logic_bench). The only item in
-`signoff/pending` is the drawn bank's shunt resistance (about 17 kohm a side extracted, against
-the 25 kohm that the own row holds on the schematic bank).
+parameter) and the sequencer's flag set on the first ACT edge (logic_bench). `signoff/pending`
+holds two items: the drawn bank's shunt resistance (about 17 kohm a side extracted, against the
+25 kohm that the own row holds on the schematic bank) and row phase_noise_lf.
+
+The phase noise at 1 MHz is set by the tail current's low-frequency noise through the frequency
+pushing, not by the noise near the carrier that Leeson's form counts. The lfnoise bench measures
+each low-frequency line in CI at tt and code 12, and the recorded impulse-sensitivity run
+(`make isf`) gives the total, -82.4 dBc/Hz, with a white part of -114.2 dBc/Hz. The bias diode's
+flicker, mirrored into the tail, sets it. doc/datasheet.rst lists the lines with their conditions,
+and doc/failures.rst the design attempts toward the -113 dBc/Hz that row phase_noise_lf holds.
 
 The trim fits the model's equations (doc/model.rst) to codes 0 and 31 with one committed typical
 parameter set. The crossings, the 1 us settling run and the mismatch runs at slow_hot and slow_cold
@@ -111,8 +119,9 @@ list, `signoff/pending`.
   `make tank-load` (the core's load on the tank, extracted and schematic), `make units` (each drawn
   device alone through DRC, LVS and extraction), `make sweep` (every code at four corners),
   `make model-checks` (the model bench against the core at codes it is not driven at, with its time
-  step halved, and without the buffer in its block runs) and `make model-typical` (the trim's
-  committed parameter set). doc/corners.rst, doc/layout.rst and doc/model.rst sum them up.
+  step halved, and without the buffer in its block runs), `make model-typical` (the trim's
+  committed parameter set) and `make isf` (phase noise from the impulse sensitivity function at tt,
+  code 12). doc/corners.rst, doc/layout.rst, doc/model.rst and doc/datasheet.rst sum them up.
 - `python3 tools/datasheet_plots.py` redraws the datasheet's curves from the last `signoff run`.
 
 ## Layout of the repository
