@@ -39,7 +39,7 @@ capacitance then stay nearly flat across the band.
 ## Results
 
 Figures from `signoff run signoff/alyto.toml` and `signoff run signoff/alyto_core.toml` in CI
-(`.ci/run` on a clean clone of commit 1ebbef7). The core rows run on the extracted core (Magic's
+(`.ci/run` on a clean clone of commit b2f1568). The core rows run on the extracted core (Magic's
 capacitance extraction of `layout/core.py`, with the bias, buffer, divider and sequencer on their
 schematics); the bank rows run on the bank's schematic. Each row is the worst over the corners tt,
 slow_cold, slow_hot and fast_hot unless the row names fewer. Phase noise is an estimate from .noise
@@ -56,10 +56,10 @@ in Leeson's form, not a periodic noise analysis. doc/datasheet.rst gives the typ
 | buffer loop phase margin | at least 60 degrees | 83.3 degrees | slow_cold | schematic |
 | trim error | at most 20 MHz | 7.4 MHz | slow_cold | extracted core, trim on the model |
 | trim error, 5 mismatch samples | at most 20 MHz | 12.4 MHz | tt, sample 3 | extracted core, trim on the model |
-| model against the core, codes 0, 16, 31 | at most 0.4% | 0.348% | slow_cold, code 31 | Verilog-A model and extracted core |
+| model against the core, codes 0, 16, 31 | at most 0.4% | 0.349% | slow_cold, code 31 | Verilog-A model and extracted core |
 | READY after release | at most 250 ns | 188.5 ns | slow_cold | extracted core, RTL co-simulated |
-| READY after 90% amplitude | at least 0 ns | 152.8 ns | slow_hot | extracted core, RTL co-simulated |
-| divided output at typical, code 12 | 1150 to 1300 MHz | 1220.6 MHz | tt | extracted core, RTL co-simulated |
+| READY after 90% amplitude | at least 0 ns | 152.5 ns | slow_cold | extracted core, RTL co-simulated |
+| divided output at typical, code 12 | 1150 to 1300 MHz | 1220.5 MHz | tt | extracted core, RTL co-simulated |
 | divide ratio | 1.998 to 2.002 | 2.000 | every corner | extracted core, RTL co-simulated |
 | active power, code 12 | at most 7 mW | 4.45 mW | tt | extracted core, RTL co-simulated |
 | power-down current | at most 2 uA | 0.072 uA | fast_hot | extracted core, sequencer as its routed kit cells |
@@ -98,6 +98,33 @@ parameter set. The crossings, the 1 us settling run and the mismatch runs at slo
 are recorded in `runs/` and summed up in doc/corners.rst; the drawn core is described in
 doc/layout.rst. The model's largest step near 2.44 GHz is 26.7 MHz at tt and 29.4 MHz at
 slow_hot (model bench in CI); every corner's 32-code curve is monotonic.
+
+## CI's time
+
+`.ci/run` on a clean clone of commit b2f1568 beside ../shared took 61.1 minutes on 8 cores and 348
+CPU minutes, user plus sys as bash's `time` gives them (`make build` 1.5 and 1.7, `make test` 59.6
+and 345.9), against 82 minutes and 596 CPU minutes at the last review. The table is the one that `make test` prints from
+tools/bench_times.py: each bench's simulations, summed from the times their files were written.
+The model bench runs three simulations at a time inside one job, so its minutes count waiting for
+a core as well. The machine's own share of a minute is therefore lower for the model bench than the
+table shows.
+
+| bench | runs | simulation minutes | share |
+|---|---|---|---|
+| model | 250 | 341.2 | 52% |
+| trim | 27 | 130.2 | 20% |
+| wake | 4 | 106.9 | 16% |
+| core | 12 | 40.4 | 6% |
+| dead | 4 | 20.1 | 3% |
+| lfnoise | 9 | 7.7 | 1% |
+| pnoise, divider, pd, tail, bank, buffer | 37 | 7.7 | 1% |
+
+The model bench's CPU time at one corner is 28 minutes at tt and at slow_cold (`/usr/bin/time`
+on `signoff sim`), from 57 minutes at tt before the cut. CI is still above the 45 minutes and
+about 200 CPU minutes that it aims at. Most of the rest is the 150 ns core runs of the core, trim
+and model benches, whose last 50 ns are read because the tail legs' gates settle on a 20 to 25 ns
+time constant at slow_cold after the oscillation starts. With every leg's gate on VBN and the legs
+switched in their drains (R26), that settling should shrink; it has not been simulated yet.
 
 ## Use
 
