@@ -87,7 +87,8 @@ Performance
 -----------
 
 Every figure below comes from `signoff run signoff/alyto.toml` (and, for the core's load,
-`signoff run signoff/alyto_core.toml`) in CI on commit 1ebbef7, where every row passed. Typical is
+`signoff run signoff/alyto_core.toml`) in CI on commit b2f1568, where every row of the
+specification passed. Typical is
 the tt corner, worst the worst of tt, slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C)
 and fast_hot (ff, 1.98 V, 85 C), with resistors and MIM high at the slow corners and low at the fast
 one. The source says which netlist made the figure.
@@ -133,8 +134,8 @@ one. The source says which netlist made the figure.
      - extracted core, trim bench
    * - model frequency against the core, codes 0, 16, 31
      - at most 0.4%
-     - 0.129%
-     - 0.348% (slow_cold, code 31)
+     - 0.122%
+     - 0.349% (slow_cold, code 31)
      - Verilog-A model and extracted core, model bench
    * - READY after PD falls
      - at most 250 ns
@@ -143,12 +144,12 @@ one. The source says which netlist made the figure.
      - extracted core, RTL co-simulated, wake bench
    * - READY after 90% amplitude
      - at least 0 ns
-     - 154.3 ns
-     - 152.8 ns (slow_hot)
+     - 154.7 ns
+     - 152.5 ns (slow_cold)
      - extracted core, RTL co-simulated, wake bench
    * - DIVI frequency, code 12
      - 1150 to 1300 MHz
-     - 1220.6 MHz
+     - 1220.5 MHz
      - tt only
      - extracted core, RTL co-simulated, wake bench
    * - CKP over DIVI frequency
@@ -302,7 +303,7 @@ Frequency against code
 
 The lines are the Verilog-A model's 32-code curve at each corner, the circles the extracted core
 at codes 0, 16 and 31 (model bench) and at the code that the trim picks (trim bench), all from CI.
-Every curve falls monotonically, by 9.7 to 29.4 MHz a code. Both plots are drawn by
+Every curve falls monotonically, by 9.8 to 28.5 MHz a code. Both plots are drawn by
 tools/datasheet_plots.py from the run's folder.
 
 Drawn core

@@ -83,7 +83,7 @@ Findings on the plan
        model bench, whose pair terms are driven at codes 14 and 16 among others.
      - trim 7.4 MHz at worst (slow_cold) and 12.4 MHz over 5 mismatch samples at tt (extracted
        core, CI); codes 15 and 16 at 2.418 and 2.398 GHz at tt (make sweep, schematic before the
-       layout); the model within 0.348% of the extracted core at codes 0, 16 and 31 at every corner
+       layout); the model within 0.349% of the extracted core at codes 0, 16 and 31 at every corner
    * - R8
      - The model missed loads that move its frequency by more than 0.4%.
      - high
@@ -92,7 +92,8 @@ Findings on the plan
        3.3 GHz) in core and model runs (doc/model.rst).
      - Row model_agreement (model bench, every corner); `make model-checks` (runs/model_tmax.txt,
        runs/model_no_buffer.txt, runs/model_check_codes.txt).
-     - met: 0.129% (tt), 0.348% (slow_cold), 0.150% (slow_hot), 0.083% (fast_hot), CI. Two
+     - met: 0.122% (tt), 0.349% (slow_cold), 0.150% (slow_hot), 0.084% (fast_hot), CI at
+       b2f1568. Two
        checks were run on an earlier version of the bench (the amplitude term on the
        instantaneous voltage, 10 ns driven runs, no extra codes): halving tmax moved the core by
        0.02% and the model by 0.07% at tt (runs/model_tmax.txt), and leaving the buffer out of the
@@ -466,7 +467,8 @@ go with the calibration mode, and R28 with the drawn bias, buffer and divider.
        0.1%, and drives one extra code in CI (all seven in `make model-typical`). Transient benches
        run on KLU, and the wake bench at a T/70 step. Long runs stay recorded make targets.
      - CI's time and each bench's share in the README.
-     - partly fixed: see the README for CI's time at this commit
+     - partly fixed: 61 minutes and 348 CPU minutes on 8 cores at b2f1568 (README), against
+       45 and about 200
    * - R31
      - The Leeson estimate misses the tail's low-frequency noise through the pushing, which sets
        the phase noise at 1 MHz (about -83 dBc/Hz at review).

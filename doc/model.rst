@@ -71,8 +71,8 @@ spirals and is read over its last 20 ns. Both use a time step of at most 3 ps (T
 and the same zero-crossing count. Row model_agreement holds the largest error at codes 0, 16 and 31
 to 0.4% at every corner.
 
-In CI (commit 1ebbef7) the largest error at codes 0, 16 and 31 was 0.129% at tt, 0.348% at
-slow_cold, 0.150% at slow_hot and 0.083% at fast_hot, the model reading low at code 31 at every
+In CI (commit b2f1568) the largest error at codes 0, 16 and 31 was 0.122% at tt, 0.349% at
+slow_cold, 0.150% at slow_hot and 0.084% at fast_hot, the model reading low at code 31 at every
 corner but fast_hot. The model's own transient runs 0.1 to 0.2% below its describing-function
 balance, because the pair's current is nearly square and its harmonics pull the tank down. The
 core runs up to 0.13% above the balance of its driven blocks.

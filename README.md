@@ -96,8 +96,9 @@ and doc/failures.rst the design attempts toward the -113 dBc/Hz that row phase_n
 The trim fits the model's equations (doc/model.rst) to codes 0 and 31 with one committed typical
 parameter set. The crossings, the 1 us settling run and the mismatch runs at slow_hot and slow_cold
 are recorded in `runs/` and summed up in doc/corners.rst; the drawn core is described in
-doc/layout.rst. The model's largest step near 2.44 GHz is 26.7 MHz at tt and 29.4 MHz at
-slow_hot (model bench in CI); every corner's 32-code curve is monotonic.
+doc/layout.rst. The model's largest step near 2.44 GHz is 25.3 MHz at tt and 28.5 MHz at
+slow_hot in CI, whose model bench drives code 12 besides codes 0, 16 and 31 (26.7 MHz at tt with
+all seven extra codes, runs/model_typical.txt); every corner's 32-code curve is monotonic.
 
 ## CI's time
 
