@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import corerun, figures, model, wave
+from . import corerun, figures, model, trim, wave
 from .model import BITS, CODES, PAIRS, capacitance, conductance, tanh_conductance
 
 ROOT = corerun.ROOT
@@ -30,7 +30,6 @@ WITH_BUFFER = os.environ.get("ALYTO_MODEL_BUFFER", "1") == "1"
 JOBS = 3  # ngspice runs at once, one thread each
 SWING_RATIO = 0.85  # the second drive amplitude, for the amplitude term
 ROUNDS = 5
-TYPICAL = ROOT / "measure/model_typical.json"  # the first round's operating points
 # The 10 ns rounds resolve the frequency to about 0.1%: from the typical start they can alternate
 # between two points 0.06% apart at tt, code 16, and the settled round moves them by up to 0.4%.
 CONVERGED_F, CONVERGED_A = 1e-3, 0.01
@@ -320,7 +319,7 @@ def describe(pool, folder, header, netlist):
     # FIRST GUESS
     # The committed typical set's balance lands within a few percent at any corner, so the rounds
     # start near the answer. Only the operating points come from it, never a parameter.
-    typical = model.load(TYPICAL)
+    typical = trim.load_typical()
     points = {code: model.balance(typical, code) for code in COMPARED}
     history = []
     for round_ in range(ROUNDS):
