@@ -504,8 +504,10 @@ go with the calibration mode, and R28 with the drawn bias, buffer and divider.
      - A charge path of its own, the bypass closed until VBN is within 0.3 mV, the clamp on the
        capacitor's side.
      - Recorded wake runs of 2 to 3 us at slow_cold, tt and fast_hot.
-     - open: on the schematic, VBN was 54, 184 and 17 mV off when the bypass opened at 170 ns (tt,
-       slow_cold, fast_hot) with the diode at 20 uA (doc/failures.rst, attempt 4)
+     - open: with the diode at 20 uA, VBN was 54, 184 and 17 mV off when the bypass opened at 170 ns
+       (tt, slow_cold, fast_hot). A filter diode at 200 uA with a two-step bypass brings it within
+       0.16 mV at all three on the schematic (doc/failures.rst, attempt 5); not built, and the
+       recorded wake runs are not made
    * - R35
      - A CI bench that adds the flicker line to the Leeson white part fails when the budget is met,
        and both estimates ran at code 16.

@@ -260,9 +260,54 @@ dBc/Hz on the extracted core.
   release, VBN was 54 mV (tt), 184 mV (slow_cold) and 17 mV (fast_hot) from its final value,
   against 0.3 mV. A diode run at ten times the reference through an internal mirror settles ten
   times faster (0.8, 12 and 0.8 mV) with the same noise, but that mirror runs out of headroom at
-  slow_cold (7.6 uA a finger). The next attempt is a fast-charge stage that works at slow_cold,
-  or a larger resistor with a smaller capacitor, and then the tail drawn again with its legs switched
-  in their drains (R26).
+  slow_cold (7.6 uA a finger).
+- Attempt 5 keeps the filter's wake-up inside the bias block and works at tt, slow_cold and
+  fast_hot on the schematic (bias and core in the tank, codes 12 and 31, no buffer, divider or
+  sequencer). Its devices are listed below. VBN is within 1 mV of its final value 77 to 86 ns after
+  release and within 0.16 mV once the last bypass opens (114 to 180 ns after release over the three
+  corners, ahead of READY at 188 ns). A 30 ns power-down leaves 0.6 to 1.5 mV on the capacitor, and
+  the block draws 72.5 nA in power-down at fast_hot. The tail current is 9.65 to 10.81 uA a finger.
+  With today's tail its noise lines add to -98.6 dBc/Hz, the filter resistor alone at -111.2,
+  because leakage into VBN through the tail legs' off pass gates (0.44 nA at fast_hot, code 0)
+  limits the resistor to about 0.6 Mohm. With attempt 4's degenerated w 4, l 1 tail the lines add to
+  -114.2 dBc/Hz, which meets the budget on the schematic; that tail's wake-up was not run.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 22 38 40
+
+     * - device
+       - size
+       - job
+     * - diode on IBIAS
+       - nfet w 2, l 4, 2 fingers
+       - takes the 20 uA reference
+     * - mirror
+       - nfet w 2, l 4, 4 fingers; pfet_01v8_lvt l 2, w 32 and w 160
+       - 200 uA into the filter diode
+     * - filter diode
+       - nfet w 2, l 0.5, 20 fingers (tail fingers)
+       - VBN's value, settled ten times faster than at 20 uA
+     * - filter
+       - res_high_po w 0.35, 0.6 Mohm; nfet_01v8_lvt gate w 291, l 10 (about 25 pF)
+       - low-pass between the filter diode and the tail
+     * - fast charge
+       - pfet w 20 with 600 ohm, for a 19 to 34 ns timer after release
+       - about 1.5 mA into the filter diode's node
+     * - bypass
+       - lvt nfet w 40 and pfet w 40 (well on the diode's node), dummies w 28; then lvt nfet and
+         pfet w 8, opened about 40 ns later
+       - closed at wake-up by res_high_po and MIM timers and by a new input for the calibration
+         loop; the second, small bypass takes away the charge that the large one leaves
+     * - clamp
+       - two nfets w 4, l 0.15 in series, the midpoint held at the diode's node when awake
+       - empties the capacitor in power-down without leaking into VBN when awake
+
+  It adds 240 uA (0.43 mW at 1.8 V). Not run: the wake bench with the buffer, divider and
+  sequencer, the 2 to 3 us READY runs, mismatch, code steps under the bypass input, and the
+  degenerated tail's wake-up (its VBN of about 1.08 V leaves the lvt bypass 0.57 V of gate drive at
+  slow_cold). The next step is the tail with less noise, drawn with its legs switched in their
+  drains (R26), and this bias block with it.
 
 Sequencer
 ---------
