@@ -198,9 +198,10 @@ Phase noise
 Attempts at the low-frequency budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lines must sum to -113 dBc/Hz or lower at tt, code 12. Every attempt below was simulated on the
-schematic core at tt, code 12 (2.588 GHz there, pushing 236 MHz/mA), with .noise of the tail bench's
-circuit and two pushing runs each. None is built, and row phase_noise_lf stays pending at -82.4
+The lines must sum to -113 dBc/Hz or lower at tt, code 12. The noise lines of every attempt below
+were simulated on the schematic core at tt, code 12 (2.588 GHz there, pushing 236 MHz/mA), with
+.noise of the tail bench's circuit and two pushing runs each; headroom and wake-up were run at the
+corners named. None is built, and row phase_noise_lf stays pending at -82.4
 dBc/Hz on the extracted core.
 
 .. list-table::
@@ -270,7 +271,8 @@ dBc/Hz on the extracted core.
   With today's tail its noise lines add to -98.6 dBc/Hz, the filter resistor alone at -111.2,
   because leakage into VBN through the tail legs' off pass gates (0.44 nA at fast_hot, code 0)
   limits the resistor to about 0.6 Mohm. With attempt 4's degenerated w 4, l 1 tail the lines add to
-  -114.2 dBc/Hz, which meets the budget on the schematic; that tail's wake-up was not run.
+  -114.2 dBc/Hz with attempt 4's pushing (245 MHz/mA, not measured again), which meets the budget
+  on the schematic; that tail's wake-up was not run.
 
   .. list-table::
      :header-rows: 1
