@@ -102,23 +102,26 @@ all seven extra codes, runs/model_typical.txt); every corner's 32-code curve is 
 
 ## CI's time
 
-`.ci/run` on a clean clone of commit b2f1568 beside ../shared took 61.1 minutes on 8 cores and 348
-CPU minutes, user plus sys as bash's `time` gives them (`make build` 1.5 and 1.7, `make test` 59.6
-and 345.9), against 82 minutes and 596 CPU minutes at the last review. The table is the one that `make test` prints from
-tools/bench_times.py: each bench's simulations, summed from the times their files were written.
+`.ci/run` on a clean clone of commit ed05211 in a folder with nothing beside it, the 8 cores to
+itself, took 57.4 minutes and 399 CPU minutes, user plus sys as bash's `time` gives them (`make
+build` 1.8 and 2.0, `make test` 55.6 and 397.3). On commit b2f1568 beside ../shared, with other runs
+on up to two cores at times, it took 61.1 minutes and 348 CPU minutes, with the same figures in
+every row. At the last review it took 82 minutes and 596 CPU minutes. The table is the one that
+`make test` printed in the first of these runs, from tools/bench_times.py: each bench's
+simulations, summed from the times their files were written.
 The model bench runs three simulations at a time inside one job, so its minutes count waiting for
 a core as well. The machine's own share of a minute is therefore lower for the model bench than the
 table shows.
 
 | bench | runs | simulation minutes | share |
 |---|---|---|---|
-| model | 250 | 341.2 | 52% |
-| trim | 27 | 130.2 | 20% |
-| wake | 4 | 106.9 | 16% |
-| core | 12 | 40.4 | 6% |
-| dead | 4 | 20.1 | 3% |
-| lfnoise | 9 | 7.7 | 1% |
-| pnoise, divider, pd, tail, bank, buffer | 37 | 7.7 | 1% |
+| model | 250 | 341.3 | 56% |
+| wake | 4 | 107.9 | 18% |
+| trim | 27 | 98.1 | 16% |
+| core | 12 | 33.3 | 5% |
+| dead | 4 | 17.9 | 3% |
+| lfnoise | 9 | 9.2 | 2% |
+| pnoise, divider, pd, tail, bank, buffer | 37 | 6.1 | 1% |
 
 The model bench's CPU time at one corner is 28 minutes at tt and at slow_cold (`/usr/bin/time`
 on `signoff sim`), from 57 minutes at tt before the cut. CI is still above the 45 minutes and
