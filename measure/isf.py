@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corerun, figures, lfnoise, resonance, wave
+from . import corerun, figures, lfnoise, resonance, spice, wave
 from .modelbench import KICK, TMAX, blocks, kicked, rows, tail_off
 from .pnoise import BOLTZMANN
 
@@ -214,16 +214,9 @@ def linearity(phases, gamma, other_phases, other_gamma):
 def fingers(netlist):
     """Device lines of the pair device whose drain is TP (gate TN, source the tail), its nets renamed
     d, g, s and 0; as the extraction gives them or as the schematic's one device."""
-    lines, inside, found = [], False, []
-    for raw in (line.split(" $")[0] for line in netlist.split("\n")):
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    inside, found = False, []
+    for line in spice.lines(netlist):
         words = line.split()
-        if not words:
-            continue
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1].lower() == "alyto_core"
         elif words[0].lower().startswith(".ends"):
@@ -292,9 +285,7 @@ def simulations(folder, header, netlist):
         off = pool.submit(tail_off, folder, header, netlist, [CODE])
 
         def low_frequency():
-            point = lfnoise.operating_point(folder, header, netlist, CODE)
-            noise = {mode: lfnoise.tail_noise(folder, header, netlist, CODE, (OFFSET, lfnoise.WHITE, lfnoise.FLAT_ABOVE),
-                                              mode, point) for mode in lfnoise.MODES}
+            _, noise = lfnoise.all_modes(folder, header, netlist, CODE)
             return noise, lfnoise.tail_shift(folder, header, netlist, CODE, lfnoise.STEP_CURRENT)
 
         low = pool.submit(low_frequency)

@@ -163,6 +163,13 @@ end
     return densities(corerun.simulate(f"tail_noise_{mode}", deck, folder), frequencies, mode)
 
 
+def all_modes(folder, header, netlist, code):
+    """The tail bench's operating point and its tail noise in every mode at the offset, the white
+    point and the flatness point."""
+    point = operating_point(folder, header, netlist, code)
+    return point, {mode: tail_noise(folder, header, netlist, code, (OFFSET, WHITE, FLAT_ABOVE), mode, point) for mode in MODES}
+
+
 def densities(output, frequencies, mode):
     """The noise rows of a tail-noise log, one positive density at each frequency."""
     found = {}
@@ -221,8 +228,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        point = operating_point(folder, header, netlist, CODE)
-        noise = {mode: tail_noise(folder, header, netlist, CODE, (OFFSET, WHITE, FLAT_ABOVE), mode, point) for mode in MODES}
+        point, noise = all_modes(folder, header, netlist, CODE)
         lines = split(*(noise[mode] for mode in MODES))
         push = pushing(folder, header, netlist, CODE)
 

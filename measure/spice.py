@@ -12,18 +12,24 @@ def value(word):
     return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
-def subcircuit(text, name):
-    """The element lines of .subckt NAME as (element, nodes, value) and its ports."""
-    lines, inside, ports, elements = [], False, None, []
+def lines(text):
+    """A netlist's lines with comments dropped and continuations joined."""
+    found = []
     for raw in text.replace("\r", "").split("\n"):
         line = re.sub(r"\s\$.*|;.*", "", raw).strip()
         if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:]
         else:
-            lines.append(line)
-    for line in lines:
+            found.append(line)
+    return found
+
+
+def subcircuit(text, name):
+    """The element lines of .subckt NAME as (element, nodes, value) and its ports."""
+    inside, ports, elements = False, None, []
+    for line in lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
             inside, ports = True, [word.upper() for word in words[2:] if "=" not in word]
