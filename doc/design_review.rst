@@ -467,8 +467,8 @@ go with the calibration mode, and R28 with the drawn bias, buffer and divider.
        0.1%, and drives one extra code in CI (all seven in `make model-typical`). Transient benches
        run on KLU, and the wake bench at a T/70 step. Long runs stay recorded make targets.
      - CI's time and each bench's share in the README.
-     - partly fixed: 57 minutes and 399 CPU minutes on 8 cores at ed05211 (README), against
-       45 and about 200
+     - partly fixed: 53.5 to 57 minutes and 367 to 399 CPU minutes on 8 cores at c55ca42 and
+       ed05211 (README), against 45 and about 200
    * - R31
      - The Leeson estimate misses the tail's low-frequency noise through the pushing, which sets
        the phase noise at 1 MHz (about -83 dBc/Hz at review).

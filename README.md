@@ -102,8 +102,10 @@ all seven extra codes, runs/model_typical.txt); every corner's 32-code curve is 
 
 ## CI's time
 
-`.ci/run` on a clean clone of commit ed05211 in a folder with nothing beside it, the 8 cores to
-itself, took 57.4 minutes and 399 CPU minutes, user plus sys as bash's `time` gives them (`make
+`.ci/run` on a clean clone of commit c55ca42 beside ../shared, the 8 cores to itself, took 53.5
+minutes and 367 CPU minutes (`make build` 2.0 and 2.2, `make test` 51.5 and 364.5). On commit
+ed05211 in a folder with nothing beside it, the 8 cores to
+itself, it took 57.4 minutes and 399 CPU minutes, user plus sys as bash's `time` gives them (`make
 build` 1.8 and 2.0, `make test` 55.6 and 397.3). On commit b2f1568 beside ../shared, with other runs
 on up to two cores at times, it took 61.1 minutes and 348 CPU minutes, with the same figures in
 every row. At the last review it took 82 minutes and 596 CPU minutes. The table is the one that
