@@ -35,9 +35,12 @@ main: build
 # TESTS
 test: build
 	$(PYTHON) -m pytest -q
+	rm -f $(BUILD)/bench_cpu.json
+	python3 tools/bench_times.py watch $(BUILD)/bench_cpu.json --root $(BUILD)/signoff & watcher=$$!; \
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "--- simulation minutes of each bench, signoff/alyto.toml"; \
-	python3 tools/bench_times.py build/signoff/alyto || status=1; \
+	kill -TERM $$watcher; wait $$watcher || status=1; \
+	echo "--- CPU minutes of each bench"; \
+	python3 tools/bench_times.py report $(BUILD)/bench_cpu.json || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 seq: cosim cells
@@ -122,7 +125,7 @@ settle: build
 	$(call record,signoff sim tools/long.toml settle --corner slow_cold --out build/records/settle,runs/settle_slow_cold.txt)
 
 # Phase noise at code 12 from the impulse sensitivity function of the extracted core at tt, the
-# cross-check of CI's low-frequency lines. About 40 CPU minutes, three cores.
+# cross-check of CI's low-frequency lines. About 40 CPU minutes.
 isf: build
 	$(call record,signoff sim tools/isf.toml isf --corner tt --out build/records/isf,runs/isf_tt_code12.txt)
 
@@ -172,7 +175,7 @@ sweep: build
 # block runs; and at every corner against the core at codes that it is not driven at.
 model-checks: build
 	$(call record,ALYTO_MODEL_CHECK="9 11 13" signoff sim signoff/alyto.toml model -j 4 --out build/records/model_check_codes,runs/model_check_codes.txt)
-	$(call record,ALYTO_MODEL_TMAX=1.5e-12 signoff sim signoff/alyto.toml model --corner tt --out build/records/model_tmax,runs/model_tmax.txt)
+	$(call record,ALYTO_MODEL_TMAX=2e-12 signoff sim signoff/alyto.toml model --corner tt --out build/records/model_tmax,runs/model_tmax.txt)
 	$(call record,ALYTO_MODEL_BUFFER=0 signoff sim signoff/alyto.toml model --corner tt --out build/records/model_no_buffer,runs/model_no_buffer.txt)
 
 # The trim's typical parameter set: the model bench at tt, with every extra code driven.

@@ -87,6 +87,14 @@ Benches
 - **Start-up seed 10 times too small in the full bench.** The seed current had been sized on a bench
   with the core alone. Sized again on the core bench, with the buffer and divider on the tank and the
   seed's step at 50 ps, 12.5 uA rms gives 100 uV rms differential in the quiet tank.
+- **A seed that stopped after start-up added time points.** A seeded PWL seed that ended 30 ns
+  after release was meant to spare the core and wake runs the 50 ps steps of trrandom once the tank
+  swings. In a core run it added 5% more points, since trrandom's steps had not cut the 4 ps step
+  there and the PWL's corners did. It also stopped one run with "timestep too small" at a corner
+  that lay one rounding error from another breakpoint. trrandom stays in every seeded deck.
+- **Device bypass lengthened the dead bench.** Bypass takes a tenth off a core run, but the dead
+  bench took 64% more time points with it (40 ns at tt) for the same CPU time, so only the core and
+  wake decks use it.
 - **ngspice rejected `all` as a vector name** in a `.control` block. It is reserved. The vector was
   renamed.
 - **`.meas` with `par()` found no vector** in the core bench, because `.save` keeps only named nodes
@@ -176,6 +184,12 @@ Model
   The core's own runs moved the same way, so they now run 150 ns and are read over 100 to 150 ns,
   as in the core bench. The rounds that find the operating point keep 10 ns, and a last round
   settled for 60 ns sets the parameters.
+- **The settled round was not settled.** At slow_cold, code 31, a run driven from the operating
+  point still read its loss 1.2% off at 60 ns against its value at 100 to 140 ns, with leg 4's gate
+  2 mV above VBN on a 30 ns time constant. That round also cost 7 runs of 66 ns a corner. The driven
+  runs now start their bias nodes at the means of the core run at the same code and settle for
+  5 ns. Their first 16 cycles then read the capacitance and loss of the 140 ns run within its own
+  window-to-window scatter (0.1% and 1%), and the 60 ns round is gone.
 
 Phase noise
 -----------

@@ -53,23 +53,31 @@ Parameters
      - driven runs at two amplitudes
 
 The driven runs hold a sine across the tank nodes with the spirals in place and read the
-fundamental current into the core and buffer over 16 whole cycles. They start at the balance of
-the committed typical set (measure/model_typical.json), and each round drives codes 0, 16 and 31 at
-the balance point that the model takes from the last round, until the points move by less than
-0.1% in frequency and 1% in swing. These rounds settle for 10 ns only, so they do not resolve the
-point better than about 0.1%. A last round, settled for 60 ns, drives those codes again at both
-amplitudes and code 12 at one, and sets the parameters. `make model-typical`, whose set the trim
-uses, drives codes 4, 8, 10, 12, 14, 20 and 24 in that round. Between driven codes the pair's terms
-follow the tail current.
+fundamental current into the core and buffer over 16 whole cycles. A drive started from the
+operating point kicks the tail legs' gates through Cgd, and their pass gates pull them back to VBN
+on a 30 ns time constant at slow_cold. Each driven run therefore starts its bias nodes where the core
+run at the same code left them: VBN, the tail, the legs' gates, MID and its diodes, the on-state
+level, and each bit's bias line, switch gate and switch channels, at their means over the core's
+100 to 150 ns window. It then settles for 5 ns. At slow_cold, code 31, the first 16 cycles of such
+a run read the capacitance and loss that a run from the operating point reads after 100 ns, within
+the 0.1% and 1% by which that run's own windows scatter. Only the core's bias voltages enter this
+way, never its frequency.
+
+The rounds start at the balance of the committed typical set (measure/model_typical.json), and each
+round drives codes 0, 16 and 31 at the balance point that the model takes from the last round,
+until the points move by less than 0.1% in frequency and 1% in swing. The last round's runs set the
+parameters, and code 12 is then driven once at its balance, each bit's bias nodes taken from the
+core run where that bit is alike. `make model-typical`, whose set the trim uses, drives codes 4, 8,
+10, 12, 14, 20 and 24 that way. Between driven codes the pair's terms follow the tail current.
 
 Comparison with the core
 ------------------------
 
 The model bench runs the core, kicked from its operating point with the tail on, for 150 ns and
 reads the frequency over 100 to 150 ns, as the core bench does. The model runs 45 ns across the two
-spirals and is read over its last 20 ns. Both use a time step of at most 3 ps (T/100 up to 3.3 GHz)
-and the same zero-crossing count. Row model_agreement holds the largest error at codes 0, 16 and 31
-to 0.4% at every corner.
+spirals and is read over its last 20 ns. Both use a time step of at most 4 ps, the core bench's own
+(T/100 at 2.5 GHz), and the same zero-crossing count. Row model_agreement holds the largest error at
+codes 0, 16 and 31 to 0.4% at every corner.
 
 In CI (commit b2f1568) the largest error at codes 0, 16 and 31 was 0.122% at tt, 0.349% at
 slow_cold, 0.150% at slow_hot and 0.084% at fast_hot, the model reading low at code 31 at every

@@ -1,13 +1,65 @@
 """Runs of the core bench at one code inside a command bench, through signoff's header and netlist."""
 
+import contextlib
+import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from . import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 RELEASE, SETTLED = 10e-9, 100e-9
+
+
+def parallel_runs():
+    """Most ngspice runs that a command bench keeps going at once: ALYTO_JOBS where a recorded make
+    target sets it, else the machine's cores (each run past the first waits for a free core)."""
+    cores = len(os.sched_getaffinity(0))
+    wanted = os.environ.get("ALYTO_JOBS") or str(cores)
+    if not wanted.isdigit() or int(wanted) < 1:
+        raise ValueError(f"cannot read a count of parallel runs from {wanted!r}")
+    return min(cores, int(wanted))
+
+
+def machine_runs():
+    """ngspice processes running on the machine, from /proc."""
+    count = 0
+    for name in os.listdir("/proc"):
+        if name.isdigit():
+            try:
+                with open(f"/proc/{name}/comm") as stream:
+                    count += stream.read().strip() == "ngspice"
+            except OSError:
+                pass
+    return count
+
+
+_slots = threading.Condition()
+_running = 0
+
+
+@contextlib.contextmanager
+def core_slot():
+    """A core for one ngspice run of this bench.
+
+    signoff gives a command bench one core and keeps a run going on every other core while it has
+    runs left, so the bench's first run starts at once and each further one waits until fewer ngspice
+    runs than cores are going on the machine. Near the end of CI, when signoff's queue is empty, a
+    long bench then spreads over the idle cores."""
+    global _running
+    cores = len(os.sched_getaffinity(0))
+    with _slots:
+        while _running > 0 and machine_runs() >= cores:
+            _slots.wait(timeout=1.0)
+        _running += 1
+    try:
+        yield
+    finally:
+        with _slots:
+            _running -= 1
+            _slots.notify_all()
 
 
 def body(path):
@@ -22,7 +74,7 @@ def simulate(name, text, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as stream:
+    with core_slot(), open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", output):

@@ -16,7 +16,6 @@ from .pnoise import BOLTZMANN
 
 CODE = 12
 OFFSET = lfnoise.OFFSET
-JOBS = 3  # ngspice runs at once, one thread each
 PHASES = 16
 FIRST = 50e-9  # first injection, once the cycle is steady to 0.01% at tt
 STEADY = 0.1  # percent, frequency and amplitude over the two windows before the first injection
@@ -277,9 +276,9 @@ def cycle_biases(columns, end):
 
 # RUN
 def simulations(folder, header, netlist):
-    """Every simulation, three at a time: the start run that times the schedule, the transients, the
-    tank's loss with the tail off, and the tail's noise and current share from lfnoise."""
-    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+    """Every simulation, side by side on the free cores: the start run that times the schedule, the
+    transients, the tank's loss with the tail off, and the tail's noise and current share from lfnoise."""
+    with concurrent.futures.ThreadPoolExecutor(corerun.parallel_runs()) as pool:
         text = blocks(header, netlist, CODE, 0).replace("{title}", f"core at code {CODE}")
         start = pool.submit(kicked, folder, "isf_start", text, FIRST - 25e-9, FIRST - 10e-9)
         off = pool.submit(tail_off, folder, header, netlist, [CODE])

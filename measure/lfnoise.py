@@ -29,7 +29,6 @@ MACRO_SUPPLIES = ("VDD vdd", "VREF vref", "VTAP tap")
 SUPPLY_NOISE = 50e-9  # V/rtHz
 ROUNDING = 1e-5  # .noise figures are echoed to six digits
 SETTLED, STOP = 40e-9, 80e-9
-JOBS = 2
 MODES = ("bench", "ideal_reference", "ideal_vbn")
 DRIVE = f".include {ROOT / 'benches/drive.sp'}"
 
@@ -81,7 +80,7 @@ destroy
 def pushing(folder, header, netlist, code, current=STEP_CURRENT, supply=STEP_SUPPLY):
     """Frequency pushing by the pair's current (Hz/A) and by the macro's supply (Hz/V), from core runs."""
     runs = {"pushed": (current, 0.0), "taken": (-current, 0.0), "high": (0.0, supply), "low": (0.0, -supply)}
-    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(corerun.parallel_runs()) as pool:
         jobs = {name: pool.submit(kicked, folder, f"push_{name}", core_deck(header, netlist, code, *run), SETTLED, STOP)
                 for name, run in runs.items()}
         shift = pool.submit(tail_shift, folder, header, netlist, code, current)

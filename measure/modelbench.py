@@ -23,24 +23,29 @@ EXTRA = tuple(int(code) for code in os.environ.get("ALYTO_MODEL_EXTRA", "12").sp
 # make model-checks compares the model with the core at these codes too.
 CHECKED = tuple(int(code) for code in os.environ.get("ALYTO_MODEL_CHECK", "").split())
 F_AC = 2.44e9
-TMAX = float(os.environ.get("ALYTO_MODEL_TMAX", "3e-12"))  # T/100 or less up to 3.3 GHz, in the core and the model runs alike
+# The core bench's own step, T/100 at 2.5 GHz, in the core and the model runs alike.
+TMAX = float(os.environ.get("ALYTO_MODEL_TMAX", "4e-12"))
 # The recorded checks of make model-checks leave the buffer and divider out of the block runs (not the
 # core's), to show what the model would miss without them.
 WITH_BUFFER = os.environ.get("ALYTO_MODEL_BUFFER", "1") == "1"
-JOBS = 3  # ngspice runs at once, one thread each
 SWING_RATIO = 0.85  # the second drive amplitude, for the amplitude term
 ROUNDS = 5
-# The 10 ns rounds resolve the frequency to about 0.1%: from the typical start they can alternate
-# between two points 0.06% apart at tt, code 16, and the settled round moves them by up to 0.4%.
 CONVERGED_F, CONVERGED_A = 1e-3, 0.01
 KICK = 0.5e-3  # differential current pulse that starts the core and the model near full swing
 SETTLED, STOP = 100e-9, 150e-9  # the core bench's window
 MODEL_STOP = 45e-9
-# A drive's onset shifts the tail node, and Cgd carries the step onto the tail legs' gates, which
-# their pass gates pull back to VBN on a 20 ns time constant at slow_cold. The rounds that find the
-# operating point settle for 10 ns, and the last, whose runs set the parameters, for 60 ns. The window
-# holds whole periods of ACT (8 cycles), whose current reaches the tank through the buffer.
-DRIVE_SETTLE, FINAL_SETTLE, DRIVE_CYCLES = 10e-9, 60e-9, 16
+# A drive started from the operating point shifts the tail node, and Cgd carries the step onto the
+# tail legs' gates, which their pass gates pull back to VBN on a 30 ns time constant at slow_cold:
+# 60 ns after the onset the conductance was still 1.2% off its value at 140 ns. So every driven run
+# starts its bias nodes where the core run at the same code left them, averaged over the core's
+# window, and then settles for 5 ns only (slow_cold, code 31: the first 16 cycles read the settled
+# admittance within the window's own scatter of 0.1%). The window holds whole periods of ACT
+# (8 cycles), whose current reaches the tank through the buffer.
+DRIVE_SETTLE, DRIVE_CYCLES = 5e-9, 16
+# The bias nodes behind high impedance: VBN, the tail, the legs' gates, the half-supply reference,
+# the on-state level and each bit's bias line, switch gate and switch channels.
+BIAS_NODES = ("vbn", "xcore.tail", "xcore.mid", "xcore.upper", "xcore.lower", "xcore.low", "xcore.plow")
+BIT_NODES = ("xcore.leg{bit}", "xcore.bias{bit}", "xcore.gate{bit}", "xcore.xbank.x{bit}", "xcore.xbank.y{bit}")
 
 
 # BLOCK DECKS
@@ -179,11 +184,50 @@ def fundamental(t, v, frequency, start, stop):
     return 2 * np.trapezoid(v[inside] * phasor, t[inside]) / (end - start)
 
 
-def driven(folder, header, netlist, code, amplitude, frequency, tag, settle=DRIVE_SETTLE):
-    """Fundamental admittance of the blocks driven at this amplitude and frequency with the tail on."""
-    stop = settle + DRIVE_CYCLES / frequency
+def bias_nodes():
+    return [*BIAS_NODES, *(node.format(bit=bit) for bit in range(BITS) for node in BIT_NODES)]
+
+
+def node_names(netlist):
+    """Each bias node as the netlist names it: a flat extraction joins xbank.x0 into xbank_x0."""
+    deck = f"XCORE tp tn vbn code0 code1 code2 code3 code4 vdd 0 alyto_core\n{' '.join(bias_nodes())}\n"
+    renamed = corerun.flat_probes(deck, Path(netlist).read_text(errors="replace")).split("\n")[1].split()
+    return dict(zip(bias_nodes(), renamed))
+
+
+def bias_state(folder, name, start, stop, names):
+    """Mean of every bias node over a window of a run that saved them."""
+    columns = wave.load(folder / f"{name}.txt", [f"v({names[node]})" for node in bias_nodes()])
+    t = columns["time"]
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        raise ValueError(f"{name}: no samples in the bias window")
+    span = t[inside][-1] - t[inside][0]
+    return {node: float(np.trapezoid(columns[f"v({names[node]})"][inside], t[inside]) / span) for node in bias_nodes()}
+
+
+def state_at(states, currents, code):
+    """Bias state for a code without a core run: each bit's nodes from a run where that bit is in the
+    same state, the shared nodes from the run nearest in tail current."""
+    nearest = min(states, key=lambda run: abs(currents[run] - currents[code]))
+    found = {node: states[nearest][node] for node in BIAS_NODES}
+    for bit in range(BITS):
+        alike = [run for run in states if run >> bit & 1 == code >> bit & 1]
+        if not alike:
+            raise ValueError(f"no core run has bit {bit} as code {code} has it")
+        source = min(alike, key=lambda run: abs(currents[run] - currents[code]))
+        found |= {node.format(bit=bit): states[source][node.format(bit=bit)] for node in BIT_NODES}
+    return found
+
+
+def driven(folder, header, netlist, code, amplitude, frequency, tag, state):
+    """Fundamental admittance of the blocks driven at this amplitude and frequency with the tail on,
+    their bias nodes started at state."""
+    stop = DRIVE_SETTLE + DRIVE_CYCLES / frequency
+    names = node_names(netlist)
+    start = "".join(f".ic v({names[node]})={value:.6f}\n" for node, value in state.items())
     deck = blocks(header, netlist, code, 0, WITH_BUFFER).replace("{title}", f"driven {tag}") + f"""VDRV tp tn dc 0 sin(0 {amplitude:.6g} {frequency:.8g})
-.save v(tp) v(tn) i(vip) i(vin)
+{start}.save v(tp) v(tn) i(vip) i(vin)
 .options klu
 .tran 1p {stop:.6g} 0 {TMAX:g}
 .control
@@ -198,8 +242,8 @@ wrdata {tag}.txt v(tp) v(tn) i(vip) i(vin)
     corerun.simulate(tag, deck, folder)
     columns = wave.load(folder / f"{tag}.txt", ["v(tp)", "v(tn)", "i(vip)", "i(vin)"])
     t = columns["time"]
-    voltage = fundamental(t, columns["v(tp)"] - columns["v(tn)"], frequency, settle, stop)
-    current = fundamental(t, (columns["i(vip)"] - columns["i(vin)"]) / 2, frequency, settle, stop)
+    voltage = fundamental(t, columns["v(tp)"] - columns["v(tn)"], frequency, DRIVE_SETTLE, stop)
+    current = fundamental(t, (columns["i(vip)"] - columns["i(vin)"]) / 2, frequency, DRIVE_SETTLE, stop)
     return current / voltage
 
 
@@ -299,8 +343,9 @@ def parameters(bank, currents, small_signal, runs, singles=None):
     return params
 
 
-def describe(pool, folder, header, netlist):
-    """Block runs at this corner, iterated until each compared code is driven at the model's own point."""
+def describe(pool, folder, header, netlist, core_jobs):
+    """Block runs at this corner, iterated until each compared code is driven at the model's own point.
+    The driven runs start from the bias state of the core run at the same code."""
     off_job = pool.submit(tail_off, folder, header, netlist, list(CODES))
     on_job = pool.submit(tail_on, folder, header, netlist, list(COMPARED))
     current_job = pool.submit(tail_currents, folder, header, netlist)
@@ -308,10 +353,11 @@ def describe(pool, folder, header, netlist):
     off, small_signal, currents, ratio = off_job.result(), on_job.result(), current_job.result(), ratio_job.result()
     bank = fit_bank(off, ratio)
     bank["ratio_off_on"] = ratio
+    states = {code: core_jobs[code].result()[1] for code in COMPARED}
 
-    def drive(points, name, settle):
+    def drive(points, name):
         jobs = {(code, index): pool.submit(driven, folder, header, netlist, code, points[code][0] * level,
-                                           points[code][1], f"{name}_{code}_{index}", settle)
+                                           points[code][1], f"{name}_{code}_{index}", states[code])
                 for code in COMPARED for index, level in enumerate((1.0, SWING_RATIO))}
         return {code: [(points[code][0] * level, points[code][1], jobs[(code, index)].result())
                        for index, level in enumerate((1.0, SWING_RATIO))] for code in COMPARED}
@@ -323,22 +369,23 @@ def describe(pool, folder, header, netlist):
     points = {code: model.balance(typical, code) for code in COMPARED}
     history = []
     for round_ in range(ROUNDS):
-        params = parameters(bank, currents, small_signal, drive(points, f"driven_{round_}", DRIVE_SETTLE))
+        runs = drive(points, f"driven_{round_}")
+        params = parameters(bank, currents, small_signal, runs)
         new = {code: model.balance(params, code) for code in COMPARED}
         history.append({code: (round(new[code][0], 4), round(new[code][1] / 1e9, 5)) for code in COMPARED})
         settled = all(abs(new[c][1] / points[c][1] - 1) < CONVERGED_F and abs(new[c][0] / points[c][0] - 1) < CONVERGED_A
                       for c in COMPARED)
-        points = new
         if settled:
             break
+        points = new
     else:
         raise ValueError(f"the describing-function points did not settle in {ROUNDS} rounds: {history}")
 
-    # FINAL ROUND, SETTLED
+    # EXTRA CODES
+    # The last round's runs set the parameters; the extra codes are driven once at its balance.
     extra = {code: model.balance(params, code) for code in EXTRA}
-    singles = {code: pool.submit(driven, folder, header, netlist, code, *extra[code], f"driven_final_{code}", FINAL_SETTLE)
-               for code in EXTRA}
-    runs = drive(points, "driven_final", FINAL_SETTLE)
+    singles = {code: pool.submit(driven, folder, header, netlist, code, *extra[code], f"driven_extra_{code}",
+                                 state_at(states, currents, code)) for code in EXTRA}
     params = parameters(bank, currents, small_signal, runs, {code: (*extra[code], singles[code].result()) for code in EXTRA})
     final = {code: model.balance(params, code) for code in COMPARED}
     params["rounds"] = round_ + 1
@@ -347,10 +394,11 @@ def describe(pool, folder, header, netlist):
 
 
 # TRANSIENTS: CORE AND MODEL
-def kicked(folder, name, text, start, stop):
-    """Run a deck whose tank starts from a current kick; frequency and amplitude of the settled swing."""
+def kicked(folder, name, text, start, stop, probes=""):
+    """Run a deck whose tank starts from a current kick; frequency and amplitude of the settled swing.
+    The probes are saved beside the tank nodes."""
     deck = text + f"""IKICK tp tn pwl(0 0 0.1n {KICK:g} 0.3n {KICK:g} 0.4n 0)
-.save v(tp) v(tn)
+.save v(tp) v(tn) {probes}
 .options klu
 .tran 1p {stop:g} 0 {TMAX:g}
 .control
@@ -358,7 +406,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(tp) v(tn)
+wrdata {name}.txt v(tp) v(tn) {probes}
 .endc
 .end
 """
@@ -371,9 +419,12 @@ wrdata {name}.txt v(tp) v(tn)
 
 
 def core_run(folder, header, netlist, code):
-    """The core bench's blocks with the tail on from the start, kicked; settled frequency and amplitude."""
+    """The core bench's blocks with the tail on from the start, kicked; settled frequency and amplitude,
+    and the bias state over the same window."""
     text = blocks(header, netlist, code, 0).replace("{title}", f"core at code {code}")
-    return kicked(folder, f"core_{code}", text, SETTLED, STOP)
+    names = node_names(netlist)
+    found = kicked(folder, f"core_{code}", text, SETTLED, STOP, " ".join(f"v({names[node]})" for node in bias_nodes()))
+    return found, bias_state(folder, f"core_{code}", SETTLED, STOP, names)
 
 
 def model_run(folder, header, params, code):
@@ -403,13 +454,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        with concurrent.futures.ThreadPoolExecutor(corerun.parallel_runs()) as pool:
             core_jobs = {code: pool.submit(core_run, folder, header, netlist, code) for code in COMPARED + CHECKED}
-            params, points = describe(pool, folder, header, netlist)
+            params, points = describe(pool, folder, header, netlist, core_jobs)
             model_jobs = {code: pool.submit(model_run, folder, header, params, code) for code in CODES}
             transients = {code: model_jobs[code].result() for code in CODES}
             curve = [transients[code][0] for code in CODES]
-            core = {code: core_jobs[code].result() for code in COMPARED + CHECKED}
+            core = {code: core_jobs[code].result()[0] for code in COMPARED + CHECKED}
         largest, smallest = steps(curve)
     except (RuntimeError, ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"error: model: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Production trim on the core: codes 0 and 31 simulated, the model fitted, the nearest code picked and verified."""
 
+import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -16,7 +17,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
         params = trim.load_typical()
-        top, bottom = frequency(0, folder, header, netlist), frequency(trim.CODES, folder, header, netlist)
+        with concurrent.futures.ThreadPoolExecutor(min(2, corerun.parallel_runs())) as pool:
+            top, bottom = pool.map(lambda code: frequency(code, folder, header, netlist), (0, trim.CODES))
         fitted = trim.fit(top, bottom, params)
         code = trim.pick(fitted, params)
         picked = frequency(code, folder, header, netlist)

@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import model, modelbench
 
 from test_model import flat
+
+CASES = Path(__file__).with_name("cases")
 
 
 def test_fundamental_has_the_amplitude_and_phase_of_a_sine():
@@ -108,3 +112,21 @@ def test_single_terms_recover_cpair_and_gpair():
     found = modelbench.single_terms(known, code, 1e-3, (amplitude, frequency, admittance))
     assert found["cpair"] == pytest.approx(-12e-15, rel=1e-6)
     assert found["gpair"] == pytest.approx(0.05e-3, rel=1e-6)
+
+
+def test_bias_nodes_take_the_extraction_names():
+    names = modelbench.node_names(CASES / "core_flat.sp")
+    assert names["xcore.xbank.x4"] == "xcore.xbank_x4" and names["xcore.leg2"] == "xcore.leg2"
+    assert modelbench.node_names(CASES / "core_hier.sp")["xcore.xbank.y0"] == "xcore.xbank.y0"
+
+
+def test_state_of_a_code_without_a_core_run_takes_each_bit_from_a_like_run():
+    nodes = modelbench.bias_nodes()
+    states = {code: {node: code + index / 100 for index, node in enumerate(nodes)} for code in (0, 16, 31)}
+    currents = [0.9e-3 + 20e-6 * code for code in range(32)]
+    state = modelbench.state_at(states, currents, 12)
+    assert state["vbn"] == states[16]["vbn"]
+    assert state["xcore.leg2"] == states[31]["xcore.leg2"] and state["xcore.xbank.y3"] == states[31]["xcore.xbank.y3"]
+    assert state["xcore.leg4"] == states[0]["xcore.leg4"] and state["xcore.bias0"] == states[16]["xcore.bias0"]
+    with pytest.raises(ValueError):
+        modelbench.state_at({16: states[16]}, currents, 12)

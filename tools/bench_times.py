@@ -1,53 +1,187 @@
-"""Simulation minutes of each bench in a signoff run folder, from the times its files were written.
+"""CPU time (user plus sys) of each bench while signoff runs, sampled from /proc.
 
-A deck bench's run starts when signoff writes run.log.cmd and ends with run.log's last write. A
-command bench's simulations each start when its deck is written and end with their log's last write.
-Every ngspice run is one thread, so the sum over a bench's runs is close to its CPU time when the
-machine is not oversubscribed, and above it when it is.
+`watch` reads every process's times every 0.25 s and charges each one to the configuration and
+group named by its SIGNOFF_DIR or its working folder under the signoff root. `report` prints the
+record as a table for each configuration. A process is not seen in its last 0.25 s, and a shorter one
+not at all, so every figure is a lower bound.
 """
 
 import argparse
+import json
+import os
+import signal
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+PERIOD = 0.25
+TICK = os.sysconf("SC_CLK_TCK")
 
-def spans(folder):
-    """Seconds of each simulation under a bench's folder."""
+
+# ATTRIBUTION
+def group_of(path, root):
+    """(configuration, group) of a folder under root, or None."""
+    prefix = os.path.join(root, "")
+    if not path.startswith(prefix) or path == prefix:
+        return None
+    config, *rest = path[len(prefix):].split("/")
+    if not rest:
+        return config, "(top)"
+    if rest[0] == "spec" and len(rest) > 1:
+        return config, rest[1]
+    if rest[0] == "faults" and len(rest) > 1:
+        return config, f"fault {rest[1]}"
+    return config, rest[0]
+
+
+def read(path):
+    handle = os.open(path, os.O_RDONLY)
+    try:
+        chunks = []
+        while chunk := os.read(handle, 65536):
+            chunks.append(chunk)
+    finally:
+        os.close(handle)
+    return b"".join(chunks)
+
+
+def folders(pid):
+    """SIGNOFF_DIR and working folder of a process, those that can be read, in that order."""
     found = []
-    for start in folder.rglob("run.log.cmd"):
-        end = start.with_name("run.log")
-        if end.exists():
-            found.append(end.stat().st_mtime - start.stat().st_mtime)
-    for deck in folder.rglob("*.sp"):
-        log = deck.with_suffix(".log")
-        if deck.name != "run.sp" and log.exists():
-            found.append(log.stat().st_mtime - deck.stat().st_mtime)
+    try:
+        cwd = os.readlink(f"/proc/{pid}/cwd").removesuffix(" (deleted)")
+    except OSError:
+        cwd = ""
+    try:
+        environ = b"\0" + read(f"/proc/{pid}/environ")
+    except OSError:
+        environ = b""
+    _, marker, tail = environ.partition(b"\0SIGNOFF_DIR=")
+    if marker:
+        value = os.fsdecode(tail.split(b"\0", 1)[0])
+
+        # A relative SIGNOFF_DIR is taken from the process's own working folder.
+        if value and (cwd or os.path.isabs(value)):
+            found.append(os.path.normpath(os.path.join(cwd, value)))
+    if cwd:
+        found.append(cwd)
     return found
+
+
+def owner(pid, roots):
+    """(configuration, group) of a process, or None when none of its folders is under a root."""
+    for path in folders(pid):
+        for root in roots:
+            if found := group_of(path, root):
+                return found
+    return None
+
+
+def times(pid):
+    """Start time in ticks and CPU seconds of a process, or None once it is gone."""
+    try:
+        text = read(f"/proc/{pid}/stat")
+    except OSError:
+        return None
+
+    # The command name in field 2 can hold spaces and parentheses.
+    fields = text[text.rindex(b")") + 2:].split()
+    utime, stime, start = int(fields[11]), int(fields[12]), int(fields[19])
+    return start, (utime + stime) / TICK
+
+
+# SAMPLING
+def sample(roots, seen):
+    own = os.getpid()
+    for name in os.listdir("/proc"):
+        if not name.isdigit() or int(name) == own:
+            continue
+        pid = int(name)
+        if (found := times(pid)) is None:
+            continue
+        start, cpu = found
+        key = (pid, start)
+        attributed = owner(pid, roots)
+
+        # A process that has just exited still shows its times but no folder.
+        if attributed is None and key not in seen:
+            continue
+        record = seen.setdefault(key, {"pid": pid, "start": start, "cpu_s": 0.0, "command": "?"})
+        if attributed is not None:
+            record["config"], record["group"] = attributed
+        record["cpu_s"] = max(record["cpu_s"], cpu)
+        try:
+            record["command"] = read(f"/proc/{pid}/comm").decode(errors="replace").strip()
+        except OSError:
+            pass
+
+
+def watch(record_path, root):
+    roots = {os.path.abspath(root), os.path.realpath(root)}
+    stops = {signal.SIGTERM, signal.SIGINT}
+
+    # The stop signals are blocked and waited for, so a sample is never cut short.
+    signal.pthread_sigmask(signal.SIG_BLOCK, stops)
+    seen = {}
+    while True:
+        sample(roots, seen)
+        if signal.sigtimedwait(stops, PERIOD) is not None:
+            break
+    sample(roots, seen)
+
+    records = [{key: record[key] for key in ("config", "group", "pid", "start", "cpu_s", "command")}
+               for record in seen.values()]
+    record_path.parent.mkdir(parents=True, exist_ok=True)
+    partial = record_path.with_name(record_path.name + ".part")
+    partial.write_text(json.dumps(records, indent=1) + "\n")
+    partial.replace(record_path)
+    return 0
+
+
+# REPORT
+def report(record_path):
+    try:
+        records = json.loads(record_path.read_text())
+        totals = defaultdict(lambda: defaultdict(float))
+        counts = defaultdict(lambda: defaultdict(int))
+        for record in records:
+            totals[record["config"]][record["group"]] += float(record["cpu_s"]) / 60
+            counts[record["config"]][record["group"]] += 1
+    except (OSError, ValueError, TypeError, KeyError) as error:
+        print(f"error: can't read {record_path}: {error}", file=sys.stderr)
+        return 2
+    if not records:
+        print(f"error: {record_path} holds no process", file=sys.stderr)
+        return 2
+
+    for config in sorted(totals):
+        minutes, processes = totals[config], counts[config]
+        total = sum(minutes.values())
+        width = max(12, *(len(group) for group in minutes))
+        print(config)
+        print(f"{'group':{width}} {'processes':>9} {'CPU min':>8} {'share':>6}")
+        for group in sorted(minutes, key=lambda name: (-minutes[name], name)):
+            share = minutes[group] / total if total > 0 else 0.0
+            print(f"{group:{width}} {processes[group]:9d} {minutes[group]:8.1f} {share:6.1%}")
+        print(f"{'all':{width}} {sum(processes.values()):9d} {total:8.1f} {1.0 if total > 0 else 0.0:6.1%}")
+        print()
+    print(f"Processes were sampled every {PERIOD} s. The last {PERIOD} s of each process is not seen and a "
+          f"shorter process is missed, so these are lower bounds by about {PERIOD} s a process.")
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("run", type=Path, help="signoff's output folder, such as build/signoff/alyto")
+    commands = parser.add_subparsers(dest="command", required=True)
+    watching = commands.add_parser("watch", help="sample /proc until SIGTERM or SIGINT, then write the record")
+    watching.add_argument("record", type=Path, help="JSON record to write, such as build/bench_cpu.json")
+    watching.add_argument("--root", type=Path, default=Path("build/signoff"), help="signoff's output folder")
+    reporting = commands.add_parser("report", help="print the CPU minutes of each group in a record")
+    reporting.add_argument("record", type=Path)
     args = parser.parse_args(argv)
-    spec = args.run / "spec"
-    if not spec.is_dir():
-        print(f"error: {spec} is not a folder", file=sys.stderr)
-        return 2
-    minutes = defaultdict(float)
-    runs = defaultdict(int)
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        found = spans(bench)
-        minutes[bench.name], runs[bench.name] = sum(found) / 60, len(found)
-    total = sum(minutes.values())
-    if not total > 0:
-        print(f"error: no simulation found under {spec}", file=sys.stderr)
-        return 2
-    print(f"{'bench':12} {'runs':>5} {'minutes':>8} {'share':>6}")
-    for name in sorted(minutes, key=minutes.get, reverse=True):
-        print(f"{name:12} {runs[name]:5d} {minutes[name]:8.1f} {minutes[name] / total:6.1%}")
-    print(f"{'all':12} {sum(runs.values()):5d} {total:8.1f}")
-    return 0
+    if args.command == "watch":
+        return watch(args.record, args.root)
+    return report(args.record)
 
 
 if __name__ == "__main__":
