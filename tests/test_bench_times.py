@@ -18,12 +18,13 @@ ROOT = "/work/build/signoff"
 
 
 @pytest.mark.parametrize("path, expected", [
-    (f"{ROOT}/alyto/spec/core/tt_code_0", ("alyto", "core")),
-    (f"{ROOT}/alyto/spec/model/tt/runs/3", ("alyto", "model")),
-    (f"{ROOT}/alyto/faults/tail_open/run/spec/wake/tt", ("alyto", "fault tail_open")),
-    (f"{ROOT}/alyto_core/lvs/alyto_core", ("alyto_core", "lvs")),
-    (f"{ROOT}/alyto_core/extract", ("alyto_core", "extract")),
-    (f"{ROOT}/alyto", ("alyto", "(top)")),
+    (f"{ROOT}/alyto/spec/core/tt_code_0", ("alyto", "core", "tt_code_0")),
+    (f"{ROOT}/alyto/spec/model/tt/runs/3", ("alyto", "model", "tt")),
+    (f"{ROOT}/alyto/spec/model", ("alyto", "model", "")),
+    (f"{ROOT}/alyto/faults/tail_open/run/spec/wake/tt", ("alyto", "fault tail_open", "")),
+    (f"{ROOT}/alyto_core/lvs/alyto_core", ("alyto_core", "lvs", "")),
+    (f"{ROOT}/alyto_core/extract", ("alyto_core", "extract", "")),
+    (f"{ROOT}/alyto", ("alyto", "(top)", "")),
     (ROOT, None),
     ("/work/build/seq/bench", None),
     ("/work/build/signoff_old/alyto/spec/core", None),
@@ -33,10 +34,10 @@ def test_folder_names_configuration_and_group(path, expected):
 
 
 def rows(text):
-    """Table rows of a report by configuration, each as [group, processes, minutes, share]."""
+    """Table rows of a report by configuration, each as [group, processes, minutes, share, minutes at tt]."""
     tables, config = {}, None
     for line in text.splitlines():
-        if row := re.fullmatch(r"(.+?)\s+(\d+)\s+(\d+\.\d)\s+(\d+\.\d%)", line):
+        if row := re.fullmatch(r"(.+?)\s+(\d+)\s+(\d+\.\d)\s+(\d+\.\d%)\s+(\d+\.\d)", line):
             tables[config].append(list(row.groups()))
         elif line and " " not in line:
             config = line
@@ -47,25 +48,28 @@ def rows(text):
 def test_report_sorts_groups_by_cpu(tmp_path, capsys):
     record = tmp_path / "cpu.json"
     entries = [
-        ("alyto", "core", 60.0), ("alyto", "model", 300.0), ("alyto", "model", 240.0),
-        ("alyto", "fault tail_open", 120.0), ("alyto", "drc", 0.0), ("alyto_core", "lvs", 30.0),
+        ("alyto", "core", "tt_code_0", 60.0), ("alyto", "model", "tt", 300.0), ("alyto", "model", "slow_cold", 240.0),
+        ("alyto", "fault tail_open", "", 120.0), ("alyto", "drc", "", 0.0), ("alyto_core", "lvs", "", 30.0),
+        ("alyto", "trim", "tt_sample_1", 6.0),
     ]
     record.write_text(json.dumps([
-        {"config": config, "group": group, "pid": 100 + index, "start": 5000 + index, "cpu_s": cpu, "command": "ngspice"}
-        for index, (config, group, cpu) in enumerate(entries)
+        {"config": config, "group": group, "point": point, "pid": 100 + index, "start": 5000 + index, "cpu_s": cpu,
+         "command": "ngspice"}
+        for index, (config, group, point, cpu) in enumerate(entries)
     ]))
 
     assert bench_times.main(["report", str(record)]) == 0
     out = capsys.readouterr().out
     tables = rows(out)
     assert tables["alyto"] == [
-        ["model", "2", "9.0", "75.0%"],
-        ["fault tail_open", "1", "2.0", "16.7%"],
-        ["core", "1", "1.0", "8.3%"],
-        ["drc", "1", "0.0", "0.0%"],
-        ["all", "5", "12.0", "100.0%"],
+        ["model", "2", "9.0", "74.4%", "5.0"],
+        ["fault tail_open", "1", "2.0", "16.5%", "0.0"],
+        ["core", "1", "1.0", "8.3%", "1.0"],
+        ["trim", "1", "0.1", "0.8%", "0.0"],
+        ["drc", "1", "0.0", "0.0%", "0.0"],
+        ["all", "6", "12.1", "100.0%", "6.0"],
     ]
-    assert tables["alyto_core"] == [["lvs", "1", "0.5", "100.0%"], ["all", "1", "0.5", "100.0%"]]
+    assert tables["alyto_core"] == [["lvs", "1", "0.5", "100.0%", "0.0"], ["all", "1", "0.5", "100.0%", "0.0"]]
     assert "lower bounds by about 0.25 s a process" in out
 
 

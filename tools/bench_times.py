@@ -20,18 +20,24 @@ TICK = os.sysconf("SC_CLK_TCK")
 
 # ATTRIBUTION
 def group_of(path, root):
-    """(configuration, group) of a folder under root, or None."""
+    """(configuration, group, point) of a folder under root, or None. The point is the run's folder
+    under a bench (tt_code_0, slow_hot, tt_sample_2) and empty elsewhere."""
     prefix = os.path.join(root, "")
     if not path.startswith(prefix) or path == prefix:
         return None
     config, *rest = path[len(prefix):].split("/")
     if not rest:
-        return config, "(top)"
+        return config, "(top)", ""
     if rest[0] == "spec" and len(rest) > 1:
-        return config, rest[1]
+        return config, rest[1], rest[2] if len(rest) > 2 else ""
     if rest[0] == "faults" and len(rest) > 1:
-        return config, f"fault {rest[1]}"
-    return config, rest[0]
+        return config, f"fault {rest[1]}", ""
+    return config, rest[0], ""
+
+
+def typical(point):
+    """A run at the tt corner without mismatch."""
+    return (point == "tt" or point.startswith("tt_")) and "sample" not in point
 
 
 def read(path):
@@ -108,7 +114,7 @@ def sample(roots, seen):
             continue
         record = seen.setdefault(key, {"pid": pid, "start": start, "cpu_s": 0.0, "command": "?"})
         if attributed is not None:
-            record["config"], record["group"] = attributed
+            record["config"], record["group"], record["point"] = attributed
         record["cpu_s"] = max(record["cpu_s"], cpu)
         try:
             record["command"] = read(f"/proc/{pid}/comm").decode(errors="replace").strip()
@@ -129,7 +135,7 @@ def watch(record_path, root):
             break
     sample(roots, seen)
 
-    records = [{key: record[key] for key in ("config", "group", "pid", "start", "cpu_s", "command")}
+    records = [{key: record[key] for key in ("config", "group", "point", "pid", "start", "cpu_s", "command")}
                for record in seen.values()]
     record_path.parent.mkdir(parents=True, exist_ok=True)
     partial = record_path.with_name(record_path.name + ".part")
@@ -143,9 +149,11 @@ def report(record_path):
     try:
         records = json.loads(record_path.read_text())
         totals = defaultdict(lambda: defaultdict(float))
+        at_tt = defaultdict(lambda: defaultdict(float))
         counts = defaultdict(lambda: defaultdict(int))
         for record in records:
             totals[record["config"]][record["group"]] += float(record["cpu_s"]) / 60
+            at_tt[record["config"]][record["group"]] += float(record["cpu_s"]) / 60 * typical(record["point"])
             counts[record["config"]][record["group"]] += 1
     except (OSError, ValueError, TypeError, KeyError) as error:
         print(f"error: can't read {record_path}: {error}", file=sys.stderr)
@@ -158,15 +166,18 @@ def report(record_path):
         minutes, processes = totals[config], counts[config]
         total = sum(minutes.values())
         width = max(12, *(len(group) for group in minutes))
+        typical_minutes = at_tt[config]
         print(config)
-        print(f"{'group':{width}} {'processes':>9} {'CPU min':>8} {'share':>6}")
+        print(f"{'group':{width}} {'processes':>9} {'CPU min':>8} {'share':>6} {'at tt':>6}")
         for group in sorted(minutes, key=lambda name: (-minutes[name], name)):
             share = minutes[group] / total if total > 0 else 0.0
-            print(f"{group:{width}} {processes[group]:9d} {minutes[group]:8.1f} {share:6.1%}")
-        print(f"{'all':{width}} {sum(processes.values()):9d} {total:8.1f} {1.0 if total > 0 else 0.0:6.1%}")
+            print(f"{group:{width}} {processes[group]:9d} {minutes[group]:8.1f} {share:6.1%} {typical_minutes[group]:6.1f}")
+        print(f"{'all':{width}} {sum(processes.values()):9d} {total:8.1f} {1.0 if total > 0 else 0.0:6.1%} "
+              f"{sum(typical_minutes.values()):6.1f}")
         print()
     print(f"Processes were sampled every {PERIOD} s. The last {PERIOD} s of each process is not seen and a "
-          f"shorter process is missed, so these are lower bounds by about {PERIOD} s a process.")
+          f"shorter process is missed, so these are lower bounds by about {PERIOD} s a process. The column "
+          f"'at tt' holds the runs at tt without mismatch.")
     return 0
 
 
