@@ -28,9 +28,8 @@ CLDA act 0 10f
 
 .save v(tp) v(tn) v(xcore.tail) v(xcore.xbank.x0) v(xcore.xbank.y0) v(xcore.xbank.x4) v(xcore.xbank.y4)
 + v(xcore.gate0) v(xcore.gate4) i(vdd)
-* KLU in transient decks only: it breaks .noise. Device bypass takes a tenth off a core run and
-* moved its frequency by 0.008% (tt, code 16).
-.options klu bypass=1
+* KLU in transient decks only: it breaks .noise.
+.options klu
 .tran 1p {tstop} 0 4p
 
 .control

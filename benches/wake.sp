@@ -21,9 +21,8 @@ XTOP vdd 0 ibias pd clk32 code0 code1 code2 code3 code4 ready ckp ckn divi divq 
 ISEED tp tn dc 0 trrandom(2 50p 0 {iseed} 0)
 
 .save v(tp) v(tn) v(ready) v(divi) v(ckp) i(vdd)
-* KLU in transient decks only: it breaks .noise. Device bypass takes a tenth off a core run and
-* moved its frequency by 0.008% (tt, code 16).
-.options klu bypass=1
+* KLU in transient decks only: it breaks .noise.
+.options klu
 * No row here reads the frequency to better than 0.1%, so the step is T/70 and not the core
 * bench's T/100; the edges still set their own steps.
 .tran 1p {tstop} 0 6p

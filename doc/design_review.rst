@@ -120,7 +120,7 @@ Findings on the plan
      - The longest run's CPU time was not worked through.
      - medium
      - Benches save only the nodes that they measure. The planted fault aims at the AC bank bench.
-       The core bench runs 150 ns and the wake bench both releases in one 536 ns run.
+       The core bench runs 150 ns and the wake bench both releases in one 474 ns run.
      - CI's log gives each check's time. With the extracted core the spec checks took 2054 s on 8
        cores (5078 s with a second CI run sharing them), and the planted faults 2 s and 4 s; the
        wake, dead and trim benches allow 60 minutes a run. The model bench (about 50 CPU minutes

@@ -92,9 +92,10 @@ Benches
   swings. In a core run it added 5% more points, since trrandom's steps had not cut the 4 ps step
   there and the PWL's corners did. It also stopped one run with "timestep too small" at a corner
   that lay one rounding error from another breakpoint. trrandom stays in every seeded deck.
-- **Device bypass lengthened the dead bench.** Bypass takes a tenth off a core run, but the dead
-  bench took 64% more time points with it (40 ns at tt) for the same CPU time, so only the core and
-  wake decks use it.
+- **Device bypass moved the figures it was meant to keep.** ngspice's bypass took a tenth off a
+  core run, but it moved the trim's verified frequency at tt by 0.5 MHz (error 1.4 against 0.9 MHz)
+  and the wake bench's time to 90% amplitude from 32.7 to 33.6 ns, and the dead bench took 64% more
+  time points with it. No deck uses it.
 - **ngspice rejected `all` as a vector name** in a `.control` block. It is reserved. The vector was
   renamed.
 - **`.meas` with `par()` found no vector** in the core bench, because `.save` keeps only named nodes
