@@ -15,7 +15,7 @@ RPD pdsrc pd 50
 XTOP vdd 0 ibias pd clk32 code0 code1 code2 code3 code4 ready ckp ckn divi divq tp tn alyto
 ISEED tp tn dc 0 trrandom(2 50p 0 {iseed} 0)
 
-.save v(ready) v(divi)
+.save v(ready)
 * KLU in transient decks only: it breaks .noise.
 .options klu
 .tran 1p {tstop} 0 20p

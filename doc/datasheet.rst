@@ -81,13 +81,13 @@ oscillation divided by 8). A tank that never starts leaves READY low.
 
 The curve is the differential amplitude (peak of each half cycle) of the whole macro at tt,
 code 12, and READY, from the wake bench in CI (extracted core, the sequencer co-simulated as RTL).
-The bench raises PD again 250 ns after the release, and READY falls with it.
+The bench raises PD again 219 ns after the release, and READY falls with it.
 
 Performance
 -----------
 
 Every figure below comes from `signoff run signoff/alyto.toml` (and, for the core's load,
-`signoff run signoff/alyto_core.toml`) in CI on commit b2f1568, where every row of the
+`signoff run signoff/alyto_core.toml`) in CI on commit 3a7e396, where every row of the
 specification passed. Typical is
 the tt corner, worst the worst of tt, slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C)
 and fast_hot (ff, 1.98 V, 85 C), with resistors and MIM high at the slow corners and low at the fast
@@ -134,8 +134,8 @@ one. The source says which netlist made the figure.
      - extracted core, trim bench
    * - model frequency against the core, codes 0, 16, 31
      - at most 0.4%
-     - 0.122%
-     - 0.349% (slow_cold, code 31)
+     - 0.113%
+     - 0.166% (slow_cold, code 16)
      - Verilog-A model and extracted core, model bench
    * - READY after PD falls
      - at most 250 ns
@@ -144,12 +144,12 @@ one. The source says which netlist made the figure.
      - extracted core, RTL co-simulated, wake bench
    * - READY after 90% amplitude
      - at least 0 ns
-     - 154.7 ns
+     - 154.5 ns
      - 152.5 ns (slow_cold)
      - extracted core, RTL co-simulated, wake bench
    * - DIVI frequency, code 12
      - 1150 to 1300 MHz
-     - 1220.5 MHz
+     - 1220.6 MHz
      - tt only
      - extracted core, RTL co-simulated, wake bench
    * - CKP over DIVI frequency
@@ -159,7 +159,7 @@ one. The source says which netlist made the figure.
      - extracted core, RTL co-simulated, wake bench
    * - active power, code 12
      - at most 7 mW
-     - 4.45 mW
+     - 4.46 mW
      - tt only
      - extracted core, RTL co-simulated, wake bench
    * - power-down current, CLK32 running

@@ -375,8 +375,8 @@ bench's recorded runs at each corner. Its findings, R22 to R25, were worked thro
        at codes 0, 16 and 31, slow_cold), and the model's balance was 0.65% from the core at
        code 11 (slow_cold), unseen by any row.
      - medium
-     - The last, settled round also drives codes 4, 8, 10, 12, 14, 20 and 24 at one amplitude,
-       taking their amplitude and tail terms from the neighbouring codes.
+     - After the last round, codes 4, 8, 10, 12, 14, 20 and 24 (code 12 alone in CI) are driven
+       at one amplitude, taking their amplitude and tail terms from the neighbouring codes.
      - `make model-checks`: the model bench against the core at codes 9, 11 and 13, which are not
        driven, at every corner (runs/model_check_codes.txt).
      - fixed: at codes 9, 11 and 13 the model was within 0.18% of the core at tt, slow_hot and
@@ -391,10 +391,13 @@ bench's recorded runs at each corner. Its findings, R22 to R25, were worked thro
        onset, so the model's swing was 6% above the core's at code 31.
      - medium
      - The core runs 150 ns and is read over 100 to 150 ns, as in the core bench, and prints its
-       drift between the window's halves (core_drift_pct). The last driven round settles for 60 ns.
+       drift between the window's halves (core_drift_pct). The driven runs start from the core
+       run's bias state at the same code and settle for 5 ns. A last round settled 60 ns from the
+       operating point stood here first, and still read the loss 1.2% off at slow_cold.
      - Row model_agreement at slow_cold.
-     - fixed: 0.348% at slow_cold, code 31 (CI), against 0.498% with the unsettled windows; the
-       core's drift between the halves of its window is 0.008% at slow_cold
+     - fixed: 0.166% at slow_cold, code 16 (CI at 3a7e396), against 0.348% with the 60 ns round
+       and 0.498% with the unsettled windows; the core's drift between the halves of its window is
+       0.009% at slow_cold
    * - R25
      - A recorded mismatch deck rerun by hand gave another frequency (2.4156 against 2.4390 GHz,
        slow_hot sample 2, code 10), so the three runs of one trim sample might draw different dies.
@@ -464,11 +467,15 @@ go with the calibration mode, and R28 with the drawn bias, buffer and divider.
        co-simulation would add hours.
      - high
      - The model bench starts its rounds from the committed typical set's balance, stops them at
-       0.1%, and drives one extra code in CI (all seven in `make model-typical`). Transient benches
-       run on KLU, and the wake bench at a T/70 step. Long runs stay recorded make targets.
-     - CI's time and each bench's share in the README.
-     - partly fixed: 53.5 to 57 minutes and 367 to 399 CPU minutes on 8 cores at c55ca42 and
-       ed05211 (README), against 45 and about 200
+       0.1%, and drives one extra code in CI (all seven in `make model-typical`). Its driven runs
+       start from the core runs' bias state and settle 5 ns, with no 60 ns round, and it runs at
+       the core bench's 4 ps step. Command benches start further ngspice runs only on free cores.
+       Transient benches run on KLU, and the wake bench at a T/70 step up to 219 ns after each
+       release. Long runs stay recorded make targets.
+     - CI's time and each bench's CPU minutes, sampled from /proc, in CI's log and the README.
+     - partly fixed: 57.7 minutes and 418 CPU minutes on 8 cores at 3a7e396, against 75.5 and 528
+       on the same machine at 16d2210 and an aim of 45 and about 200. The 150 ns core runs, about
+       60% of the CPU time, wait for R26
    * - R31
      - The Leeson estimate misses the tail's low-frequency noise through the pushing, which sets
        the phase noise at 1 MHz (about -83 dBc/Hz at review).

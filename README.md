@@ -39,7 +39,7 @@ capacitance then stay nearly flat across the band.
 ## Results
 
 Figures from `signoff run signoff/alyto.toml` and `signoff run signoff/alyto_core.toml` in CI
-(`.ci/run` on a clean clone of commit b2f1568). The core rows run on the extracted core (Magic's
+(`.ci/run` on a clean clone of commit 3a7e396). The core rows run on the extracted core (Magic's
 capacitance extraction of `layout/core.py`, with the bias, buffer, divider and sequencer on their
 schematics); the bank rows run on the bank's schematic. Each row is the worst over the corners tt,
 slow_cold, slow_hot and fast_hot unless the row names fewer. Phase noise is an estimate from .noise
@@ -56,12 +56,12 @@ in Leeson's form, not a periodic noise analysis. doc/datasheet.rst gives the typ
 | buffer loop phase margin | at least 60 degrees | 83.3 degrees | slow_cold | schematic |
 | trim error | at most 20 MHz | 7.4 MHz | slow_cold | extracted core, trim on the model |
 | trim error, 5 mismatch samples | at most 20 MHz | 12.4 MHz | tt, sample 3 | extracted core, trim on the model |
-| model against the core, codes 0, 16, 31 | at most 0.4% | 0.349% | slow_cold, code 31 | Verilog-A model and extracted core |
+| model against the core, codes 0, 16, 31 | at most 0.4% | 0.166% | slow_cold, code 16 | Verilog-A model and extracted core |
 | READY after release | at most 250 ns | 188.5 ns | slow_cold | extracted core, RTL co-simulated |
 | READY after 90% amplitude | at least 0 ns | 152.5 ns | slow_cold | extracted core, RTL co-simulated |
-| divided output at typical, code 12 | 1150 to 1300 MHz | 1220.5 MHz | tt | extracted core, RTL co-simulated |
+| divided output at typical, code 12 | 1150 to 1300 MHz | 1220.6 MHz | tt | extracted core, RTL co-simulated |
 | divide ratio | 1.998 to 2.002 | 2.000 | every corner | extracted core, RTL co-simulated |
-| active power, code 12 | at most 7 mW | 4.45 mW | tt | extracted core, RTL co-simulated |
+| active power, code 12 | at most 7 mW | 4.46 mW | tt | extracted core, RTL co-simulated |
 | power-down current | at most 2 uA | 0.072 uA | fast_hot | extracted core, sequencer as its routed kit cells |
 | phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | -110.8 dBc/Hz | tt | estimate from .noise, extracted core |
 | phase noise at 1 MHz, low-frequency lines, code 12 (own row, pending) | at most -113 dBc/Hz | -82.4 dBc/Hz | tt | pushing from core runs and .noise of the tail, extracted core |
@@ -96,41 +96,48 @@ and doc/failures.rst the design attempts toward the -113 dBc/Hz that row phase_n
 The trim fits the model's equations (doc/model.rst) to codes 0 and 31 with one committed typical
 parameter set. The crossings, the 1 us settling run and the mismatch runs at slow_hot and slow_cold
 are recorded in `runs/` and summed up in doc/corners.rst; the drawn core is described in
-doc/layout.rst. The model's largest step near 2.44 GHz is 25.3 MHz at tt and 28.5 MHz at
+doc/layout.rst. The model's largest step near 2.44 GHz is 25.2 MHz at tt and 28.7 MHz at
 slow_hot in CI, whose model bench drives code 12 besides codes 0, 16 and 31 (26.7 MHz at tt with
-all seven extra codes, runs/model_typical.txt); every corner's 32-code curve is monotonic.
+all seven extra codes in runs/model_typical.txt, a run of the earlier bench whose driven runs
+settled 60 ns from the operating point); every corner's 32-code curve is monotonic.
 
 ## CI's time
 
-`.ci/run` on a clean clone of commit c55ca42 beside ../shared, the 8 cores to itself, took 53.5
-minutes and 367 CPU minutes (`make build` 2.0 and 2.2, `make test` 51.5 and 364.5). On commit
-ed05211 in a folder with nothing beside it, the 8 cores to
-itself, it took 57.4 minutes and 399 CPU minutes, user plus sys as bash's `time` gives them (`make
-build` 1.8 and 2.0, `make test` 55.6 and 397.3). On commit b2f1568 beside ../shared, with other runs
-on up to two cores at times, it took 61.1 minutes and 348 CPU minutes, with the same figures in
-every row. At the last review it took 82 minutes and 596 CPU minutes. The table is the one that
-`make test` printed in the first of these runs, from tools/bench_times.py: each bench's
-simulations, summed from the times their files were written.
-The model bench runs three simulations at a time inside one job, so its minutes count waiting for
-a core as well. The machine's own share of a minute is therefore lower for the model bench than the
-table shows.
+`.ci/run` on a clean clone of commit 3a7e396 beside ../shared, with an empty HOME and the 8 cores to
+itself, took 57.7 minutes and 418 CPU minutes, user plus sys as bash's `time` gives them (`make
+build` 2.3 and 2.5, `make test` 55.4 and 415.2). On this machine the same CI took 75.5 minutes and
+528 CPU minutes at commit 16d2210, before the cut; another machine ran that commit in 53.5 minutes
+and 367 CPU minutes, so machines differ by about 1.4 times.
 
-| bench | runs | simulation minutes | share |
-|---|---|---|---|
-| model | 250 | 341.3 | 56% |
-| wake | 4 | 107.9 | 18% |
-| trim | 27 | 98.1 | 16% |
-| core | 12 | 33.3 | 5% |
-| dead | 4 | 17.9 | 3% |
-| lfnoise | 9 | 9.2 | 2% |
-| pnoise, divider, pd, tail, bank, buffer | 37 | 6.1 | 1% |
+The table is the one that `make test` printed in that run. tools/bench_times.py samples /proc while
+signoff runs and charges each process's CPU time to its bench; "at tt" holds the runs at tt without
+mismatch, which each bench's `minutes` comment in signoff/alyto.toml gives.
 
-The model bench's CPU time at one corner is 28 minutes at tt and at slow_cold (`/usr/bin/time`
-on `signoff sim`), from 57 minutes at tt before the cut. CI is still above the 45 minutes and
-about 200 CPU minutes that it aims at. Most of the rest is the 150 ns core runs of the core, trim
-and model benches, whose last 50 ns are read because the tail legs' gates settle on a 20 to 25 ns
-time constant at slow_cold after the oscillation starts. With every leg's gate on VBN and the legs
-switched in their drains (R26), that settling should shrink; it has not been simulated yet.
+| bench | processes | CPU minutes | share | at tt |
+|---|---|---|---|---|
+| trim | 36 | 122.4 | 29.8% | 16.5 |
+| model | 224 | 92.1 | 22.4% | 21.0 |
+| wake | 8 | 81.6 | 19.9% | 22.2 |
+| core | 24 | 62.2 | 15.1% | 14.8 |
+| dead | 4 | 30.4 | 7.4% | 7.2 |
+| lfnoise | 10 | 11.6 | 2.8% | 11.6 |
+| pnoise | 5 | 4.7 | 1.1% | 4.7 |
+| divider, flow, pd, tail, buffer, bank, tank, seq, signoff's extraction of the core and the planted faults | 419 | 5.9 | 1.4% | 1.7 |
+| all | 730 | 410.9 | 100% | 99.7 |
+
+A command bench starts its first ngspice run at once, on the core that signoff gave it, and each
+further one only while fewer ngspice runs than cores are going on the machine, so CI keeps about one
+run a core. The model bench takes 21 CPU minutes at tt, against 47 before the cut (`signoff sim` at
+tt on this machine, with other runs beside it). Its driven runs start from the core runs' bias
+state and need no 60 ns round (doc/model.rst), and its runs use the core bench's 4 ps step. The wake
+bench stops 219 ns after each release, where its figures' windows end, and no longer 248 ns.
+
+CI is still above the 45 minutes and about 200 CPU minutes that it aims at. The 51 runs of 150 ns
+of the extracted core in the core, trim and model benches take about 60% of its CPU time (trim 122,
+core 62 and about 60 of the model bench's 92 minutes). Their last 50 ns are read because the tail
+legs' gates settle on a 20 to 30 ns time constant at slow_cold after the oscillation starts. With
+every leg's gate on VBN and the legs switched in their drains (R26), those windows should shrink;
+that has not been simulated yet.
 
 ## Use
 
