@@ -125,7 +125,8 @@ settle: build
 	$(call record,signoff sim tools/long.toml settle --corner slow_cold --out build/records/settle,runs/settle_slow_cold.txt)
 
 # Phase noise at code 12 from the impulse sensitivity function of the extracted core at tt, the
-# cross-check of CI's low-frequency lines. About 40 CPU minutes.
+# cross-check of CI's low-frequency lines. The record took 40 CPU minutes at a 3 ps step; it now
+# shares the model bench's 4 ps step.
 isf: build
 	$(call record,signoff sim tools/isf.toml isf --corner tt --out build/records/isf,runs/isf_tt_code12.txt)
 

@@ -38,9 +38,10 @@ MODEL_STOP = 45e-9
 # tail legs' gates, which their pass gates pull back to VBN on a 30 ns time constant at slow_cold:
 # 60 ns after the onset the conductance was still 1.2% off its value at 140 ns. So every driven run
 # starts its bias nodes where the core run at the same code left them, averaged over the core's
-# window, and then settles for 5 ns only (slow_cold, code 31: the first 16 cycles read the settled
-# admittance within the window's own scatter of 0.1%). The window holds whole periods of ACT
-# (8 cycles), whose current reaches the tank through the buffer.
+# window, and then settles for 5 ns only. At slow_cold, code 31, its first 16 cycles read the
+# admittance of the 140 ns run within that run's own scatter from window to window (0.1% in
+# capacitance, 1% in loss). The window holds whole periods of ACT (8 cycles), whose current reaches
+# the tank through the buffer.
 DRIVE_SETTLE, DRIVE_CYCLES = 5e-9, 16
 # The bias nodes behind high impedance: VBN, the tail, the legs' gates, the half-supply reference,
 # the on-state level and each bit's bias line, switch gate and switch channels.
