@@ -473,9 +473,9 @@ go with the calibration mode, and R28 with the drawn bias, buffer and divider.
        Transient benches run on KLU, and the wake bench at a T/70 step up to 219 ns after each
        release. Long runs stay recorded make targets.
      - CI's time and each bench's CPU minutes, sampled from /proc, in CI's log and the README.
-     - partly fixed: 57.7 minutes and 418 CPU minutes on 8 cores at 3a7e396, against 75.5 and 528
-       on the same machine at 16d2210 and an aim of 45 and about 200. The 150 ns core runs, about
-       60% of the CPU time, wait for R26
+     - partly fixed: 49.4 to 57.7 minutes and 356 to 418 CPU minutes on 8 cores at d4e4320 and
+       3a7e396, against 75.5 and 528 at 16d2210 on one machine and an aim of 45 and about
+       200. The 150 ns core runs, more than half of the CPU time, wait for R26
    * - R31
      - The Leeson estimate misses the tail's low-frequency noise through the pushing, which sets
        the phase noise at 1 MHz (about -83 dBc/Hz at review).

@@ -103,41 +103,44 @@ settled 60 ns from the operating point); every corner's 32-code curve is monoton
 
 ## CI's time
 
-`.ci/run` on a clean clone of commit 3a7e396 beside ../shared, with an empty HOME and the 8 cores to
-itself, took 57.7 minutes and 418 CPU minutes, user plus sys as bash's `time` gives them (`make
-build` 2.3 and 2.5, `make test` 55.4 and 415.2). On this machine the same CI took 75.5 minutes and
-528 CPU minutes at commit 16d2210, before the cut; another machine ran that commit in 53.5 minutes
-and 367 CPU minutes, so machines differ by about 1.4 times.
+`.ci/run` on a clean clone of commit d4e4320 in a folder with nothing beside it, with an empty HOME
+and the 8 cores to itself, took 49.4 minutes and 356 CPU minutes, user plus sys as bash's `time`
+gives them (`make build` 2.4 and 2.6, `make test` 47.0 and 352.9). On commit 3a7e396 beside
+../shared, on the same machine and with the same figures in every row, it took 57.7 minutes and 418
+CPU minutes (`make build` 2.3 and 2.5, `make test` 55.4 and 415.2). Commit d4e4320 changes only the
+dead bench's saved nodes, comments and docs. Before the cut, commit 16d2210 took 75.5 minutes and
+528 CPU minutes on one machine and 53.5 minutes and 367 CPU minutes on another, so machines differ
+by about 1.4 times, and two runs on one machine here by about 15%.
 
-The table is the one that `make test` printed in that run. tools/bench_times.py samples /proc while
-signoff runs and charges each process's CPU time to its bench; "at tt" holds the runs at tt without
-mismatch, which each bench's `minutes` comment in signoff/alyto.toml gives.
+The table is the one that `make test` printed in the run at d4e4320. tools/bench_times.py samples
+/proc while signoff runs and charges each process's CPU time to its bench; "at tt" holds the runs at
+tt without mismatch, which each bench's `minutes` comment in signoff/alyto.toml gives.
 
 | bench | processes | CPU minutes | share | at tt |
 |---|---|---|---|---|
-| trim | 36 | 122.4 | 29.8% | 16.5 |
-| model | 224 | 92.1 | 22.4% | 21.0 |
-| wake | 8 | 81.6 | 19.9% | 22.2 |
-| core | 24 | 62.2 | 15.1% | 14.8 |
-| dead | 4 | 30.4 | 7.4% | 7.2 |
-| lfnoise | 10 | 11.6 | 2.8% | 11.6 |
-| pnoise | 5 | 4.7 | 1.1% | 4.7 |
-| divider, flow, pd, tail, buffer, bank, tank, seq, signoff's extraction of the core and the planted faults | 419 | 5.9 | 1.4% | 1.7 |
-| all | 730 | 410.9 | 100% | 99.7 |
+| trim | 36 | 101.2 | 29.0% | 11.7 |
+| model | 224 | 81.3 | 23.3% | 19.1 |
+| wake | 8 | 76.0 | 21.8% | 19.9 |
+| core | 24 | 47.8 | 13.7% | 11.5 |
+| dead | 4 | 24.1 | 6.9% | 5.7 |
+| lfnoise | 10 | 8.4 | 2.4% | 8.4 |
+| pnoise | 5 | 4.5 | 1.3% | 4.5 |
+| divider, flow, pd, tail, buffer, bank, tank, seq, signoff's extraction of the core and the planted faults | 437 | 5.8 | 1.7% | 1.9 |
+| all | 748 | 349.1 | 100% | 82.7 |
 
 A command bench starts its first ngspice run at once, on the core that signoff gave it, and each
 further one only while fewer ngspice runs than cores are going on the machine, so CI keeps about one
-run a core. The model bench takes 21 CPU minutes at tt, against 47 before the cut (`signoff sim` at
-tt on this machine, with other runs beside it). Its driven runs start from the core runs' bias
-state and need no 60 ns round (doc/model.rst), and its runs use the core bench's 4 ps step. The wake
-bench stops 219 ns after each release, where its figures' windows end, and no longer 248 ns.
+run a core. The model bench takes 19 to 21 CPU minutes at tt, against 47 before the cut (`signoff
+sim` at tt on this machine, with other runs beside it). Its driven runs start from the core runs'
+bias state and need no 60 ns round (doc/model.rst), and its runs use the core bench's 4 ps step. The
+wake bench stops 219 ns after each release, where its figures' windows end, and no longer 248 ns.
 
-CI is still above the 45 minutes and about 200 CPU minutes that it aims at. The 51 runs of 150 ns
-of the extracted core in the core, trim and model benches take about 60% of its CPU time (trim 122,
-core 62 and about 60 of the model bench's 92 minutes). Their last 50 ns are read because the tail
-legs' gates settle on a 20 to 30 ns time constant at slow_cold after the oscillation starts. With
-every leg's gate on VBN and the legs switched in their drains (R26), those windows should shrink;
-that has not been simulated yet.
+CI is still above the 45 minutes and about 200 CPU minutes that it aims at, and a 2-core machine
+would take about three hours. The 51 runs of 150 ns of the extracted core in the core, trim and
+model benches take more than half of its CPU time (trim 101, core 48 and about 50 of the model
+bench's 81 minutes in the table). Their last 50 ns are read because the tail legs' gates settle on a 20 to
+30 ns time constant at slow_cold after the oscillation starts. With every leg's gate on VBN and the
+legs switched in their drains (R26), those windows should shrink; that has not been simulated yet.
 
 ## Use
 
