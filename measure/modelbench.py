@@ -2,6 +2,7 @@
 against the extracted core at codes 0, 16 and 31."""
 
 import concurrent.futures
+import functools
 import json
 import math
 import os
@@ -189,6 +190,7 @@ def bias_nodes():
     return [*BIAS_NODES, *(node.format(bit=bit) for bit in range(BITS) for node in BIT_NODES)]
 
 
+@functools.cache
 def node_names(netlist):
     """Each bias node as the netlist names it: a flat extraction joins xbank.x0 into xbank_x0."""
     deck = f"XCORE tp tn vbn code0 code1 code2 code3 code4 vdd 0 alyto_core\n{' '.join(bias_nodes())}\n"
@@ -199,12 +201,7 @@ def node_names(netlist):
 def bias_state(folder, name, start, stop, names):
     """Mean of every bias node over a window of a run that saved them."""
     columns = wave.load(folder / f"{name}.txt", [f"v({names[node]})" for node in bias_nodes()])
-    t = columns["time"]
-    inside = (t >= start) & (t <= stop)
-    if inside.sum() < 2:
-        raise ValueError(f"{name}: no samples in the bias window")
-    span = t[inside][-1] - t[inside][0]
-    return {node: float(np.trapezoid(columns[f"v({names[node]})"][inside], t[inside]) / span) for node in bias_nodes()}
+    return {node: wave.average(columns["time"], columns[f"v({names[node]})"], start, stop) for node in bias_nodes()}
 
 
 def state_at(states, currents, code):
