@@ -73,9 +73,11 @@ core run where that bit is alike. `make model-typical`, whose set the trim uses,
 Comparison with the core
 ------------------------
 
-The model bench runs the core, kicked from its operating point with the tail on, for 150 ns and
-reads the frequency over 100 to 150 ns, as the core bench does. The model runs 45 ns across the two
-spirals and is read over its last 20 ns. Both use a time step of at most 4 ps, the core bench's own
+The model bench reads the core bench's own runs at codes 0, 16 and 31: 150 ns of the core released
+from power-down at 10 ns and started by its noise seed, read over 100 to 150 ns. Within one signoff
+run each of these runs is made once and shared by the core, trim, model and phase-noise benches
+that ask for it (measure/corerun.py); it saves the bias nodes that the driven runs start from. The
+model runs 45 ns across the two spirals and is read over its last 20 ns. Both use a time step of at most 4 ps, the core bench's own
 (T/100 at 2.5 GHz), and the same zero-crossing count. Row model_agreement holds the largest error at
 codes 0, 16 and 31 to 0.4% at every corner.
 

@@ -1,8 +1,11 @@
 """Runs of the core bench at one code inside a command bench, through signoff's header and netlist."""
 
 import contextlib
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import threading
 from pathlib import Path
@@ -11,6 +14,14 @@ from . import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 RELEASE, SETTLED = 10e-9, 100e-9
+# The bias nodes behind high impedance, which the model bench's driven runs start from: VBN, the tail,
+# the legs' gates, the half-supply reference, the on-state level and each bit's bias line, switch gate
+# and switch channels. Every core run saves them, so that one run serves every bench.
+BITS = 5
+BIAS_NODES = ("vbn", "xcore.tail", "xcore.mid", "xcore.upper", "xcore.lower", "xcore.low", "xcore.plow")
+BIT_NODES = ("xcore.leg{bit}", "xcore.bias{bit}", "xcore.gate{bit}", "xcore.xbank.x{bit}", "xcore.xbank.y{bit}")
+# Runs of the core bench shared by the benches of one signoff run, in the run's own folder.
+STORE = "core_runs"
 
 
 def parallel_runs():
@@ -118,9 +129,100 @@ def flat_probes(deck, netlist):
     return re.sub(r"\b(x\w+)\.(x\w+)\.(\w+)\b", rename, deck, flags=re.I)
 
 
-def core(code, folder, header, netlist):
-    """Frequency, amplitude and start-up of the core bench at a code."""
-    text = body(ROOT / "benches/core.sp").replace("wrdata core.txt", f"wrdata core_{code}.txt")
-    text = flat_probes(text, Path(netlist).read_text(errors="replace"))
-    simulate(f"core_{code}", f"* core at code {code}\n.include {header}\n.include {netlist}\n{text}\n.param code={code}\n.end\n", folder)
-    return figures.core(folder, RELEASE, SETTLED, f"core_{code}.txt")
+def bias_nodes():
+    return [*BIAS_NODES, *(node.format(bit=bit) for bit in range(BITS) for node in BIT_NODES)]
+
+
+def node_names(netlist_text):
+    """Each bias node as the netlist names it: a flat extraction joins xbank.x0 into xbank_x0."""
+    deck = f"XCORE tp tn vbn code0 code1 code2 code3 code4 vdd 0 alyto_core\n{' '.join(bias_nodes())}\n"
+    renamed = flat_probes(deck, netlist_text).split("\n")[1].split()
+    return dict(zip(bias_nodes(), renamed))
+
+
+def run_root(folder):
+    """The folder of the signoff run that holds this bench's folder, or the folder itself outside one."""
+    folder = Path(folder).resolve()
+    for parent in (folder, *folder.parents):
+        if (parent / ".signoff").is_file():
+            return parent
+    return folder
+
+
+def content(path):
+    """A header's or netlist's text without its comment lines, which name the bench that asked for it."""
+    return "\n".join(line for line in Path(path).read_text(errors="replace").split("\n") if not line.lstrip().startswith("*"))
+
+
+def shared(name, text, folder, header, netlist, outputs):
+    """Run a deck once for every bench of a signoff run that asks for it.
+
+    The run is named by the deck's text with the header and netlist that it includes read in full, so
+    two benches share it only where the circuit, corner, sample and code are the same. The first bench
+    to ask runs it in the signoff run's folder while the others wait; each bench then gets the deck,
+    the log and the outputs as hard links in its own folder, and a line in shared_runs.txt says where
+    the run was made. A run that failed fails every bench that asks for it."""
+    folder = Path(folder)
+    key = hashlib.sha256("\0".join((text.replace(str(header), "HEADER").replace(str(netlist), "NETLIST"),
+                                      content(header), content(netlist))).encode()).hexdigest()[:24]
+    store = run_root(folder) / STORE / key
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        status = store / "status"
+        if not status.exists():
+            try:
+                simulate(name, text, store)
+                status.write_text(f"made for {folder}\n")
+            except RuntimeError as error:
+                status.write_text(f"failed for {folder}: {error}\n")
+        made = status.read_text().strip()
+    for file in (f"{name}.sp", f"{name}.log", *outputs):
+        if (store / file).exists() and store != folder:
+            target = folder / file
+            target.unlink(missing_ok=True)
+            try:
+                os.link(store / file, target)
+            except OSError:
+                shutil.copyfile(store / file, target)
+    with open(folder / "shared_runs.txt", "a") as stream:
+        stream.write(f"{name}: {store}, {made}\n")
+    if made.startswith("failed"):
+        raise RuntimeError(f"ngspice failed in the shared run {name}; see {store / (name + '.log')}")
+    return (folder / f"{name}.log").read_text(errors="replace")
+
+
+def printed(output, names):
+    """Figures that a deck prints as 'name = number', the last of each."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", output)
+        if not values:
+            raise ValueError(f"the run printed no {name}")
+        found[name] = float(values[-1])
+    return found
+
+
+def core_deck(code, header, netlist, tmax=None):
+    """The core bench at a code, saving the bias nodes beside its own probes; tmax replaces its step
+    for a recorded check of the step."""
+    netlist_text = Path(netlist).read_text(errors="replace")
+    names = node_names(netlist_text)
+    probes = " ".join(f"v({names[node]})" for node in bias_nodes())
+    text = body(ROOT / "benches/core.sp").replace(
+        "wrdata core.txt v(tp) v(tn)", f"wrdata core_{code}.txt v(tp) v(tn)\nwrdata core_{code}_bias.txt {probes}")
+    text = flat_probes(text, netlist_text).replace("\n.tran ", f"\n.save {probes}\n.tran ", 1)
+    if tmax is not None:
+        if "\n.tran 1p {tstop} 0 4p\n" not in text:
+            raise ValueError("the core bench's .tran line is not the one whose step a check replaces")
+        text = text.replace("\n.tran 1p {tstop} 0 4p\n", f"\n.tran 1p {{tstop}} 0 {tmax:g}\n")
+    return f"* core at code {code}\n.include {header}\n.include {netlist}\n{text}\n.param code={code}\n.end\n"
+
+
+def core(code, folder, header, netlist, extra=(), tmax=None):
+    """Frequency, amplitude and start-up of the core bench at a code, and any figures in extra that its
+    deck prints. One run serves every bench of a signoff run (shared)."""
+    folder = Path(folder)
+    output = shared(f"core_{code}", core_deck(code, header, netlist, tmax), folder, header, netlist,
+                    (f"core_{code}.txt", f"core_{code}_bias.txt"))
+    return figures.core(folder, RELEASE, SETTLED, f"core_{code}.txt") | printed(output, extra)

@@ -24,15 +24,17 @@ EXTRA = tuple(int(code) for code in os.environ.get("ALYTO_MODEL_EXTRA", "12").sp
 # make model-checks compares the model with the core at these codes too.
 CHECKED = tuple(int(code) for code in os.environ.get("ALYTO_MODEL_CHECK", "").split())
 F_AC = 2.44e9
-# The core bench's own step, T/100 at 2.5 GHz, in the core and the model runs alike.
+# The core bench's own step, T/100 at 2.5 GHz, in the core and the model runs alike; make model-checks
+# halves it in both.
 TMAX = float(os.environ.get("ALYTO_MODEL_TMAX", "4e-12"))
+CORE_TMAX = TMAX if "ALYTO_MODEL_TMAX" in os.environ else None
 # The recorded checks of make model-checks leave the buffer and divider out of the block runs (not the
 # core's), to show what the model would miss without them.
 WITH_BUFFER = os.environ.get("ALYTO_MODEL_BUFFER", "1") == "1"
 SWING_RATIO = 0.85  # the second drive amplitude, for the amplitude term
 ROUNDS = 5
 CONVERGED_F, CONVERGED_A = 1e-3, 0.01
-KICK = 0.5e-3  # differential current pulse that starts the core and the model near full swing
+KICK = 0.5e-3  # differential current pulse that starts the model near full swing
 SETTLED, STOP = 100e-9, 150e-9  # the core bench's window
 MODEL_STOP = 45e-9
 # A drive started from the operating point shifts the tail node, and Cgd carries the step onto the
@@ -44,10 +46,7 @@ MODEL_STOP = 45e-9
 # capacitance, 1% in loss). The window holds whole periods of ACT (8 cycles), whose current reaches
 # the tank through the buffer.
 DRIVE_SETTLE, DRIVE_CYCLES = 5e-9, 16
-# The bias nodes behind high impedance: VBN, the tail, the legs' gates, the half-supply reference,
-# the on-state level and each bit's bias line, switch gate and switch channels.
-BIAS_NODES = ("vbn", "xcore.tail", "xcore.mid", "xcore.upper", "xcore.lower", "xcore.low", "xcore.plow")
-BIT_NODES = ("xcore.leg{bit}", "xcore.bias{bit}", "xcore.gate{bit}", "xcore.xbank.x{bit}", "xcore.xbank.y{bit}")
+BIAS_NODES, BIT_NODES, bias_nodes = corerun.BIAS_NODES, corerun.BIT_NODES, corerun.bias_nodes
 
 
 # BLOCK DECKS
@@ -186,16 +185,10 @@ def fundamental(t, v, frequency, start, stop):
     return 2 * np.trapezoid(v[inside] * phasor, t[inside]) / (end - start)
 
 
-def bias_nodes():
-    return [*BIAS_NODES, *(node.format(bit=bit) for bit in range(BITS) for node in BIT_NODES)]
-
-
 @functools.cache
 def node_names(netlist):
-    """Each bias node as the netlist names it: a flat extraction joins xbank.x0 into xbank_x0."""
-    deck = f"XCORE tp tn vbn code0 code1 code2 code3 code4 vdd 0 alyto_core\n{' '.join(bias_nodes())}\n"
-    renamed = corerun.flat_probes(deck, Path(netlist).read_text(errors="replace")).split("\n")[1].split()
-    return dict(zip(bias_nodes(), renamed))
+    """Each bias node as the netlist names it, the netlist read once."""
+    return corerun.node_names(Path(netlist).read_text(errors="replace"))
 
 
 def bias_state(folder, name, start, stop, names):
@@ -410,19 +403,24 @@ wrdata {name}.txt v(tp) v(tn) {probes}
 """
     corerun.simulate(name, deck, folder)
     columns = wave.load(folder / f"{name}.txt", ["v(tp)", "v(tn)"])
-    t, v = columns["time"], columns["v(tp)"] - columns["v(tn)"]
+    return settled_swing(columns["time"], columns["v(tp)"] - columns["v(tn)"], start, stop)
+
+
+def settled_swing(t, v, start, stop):
+    """Frequency and amplitude from start to the end of the run, and the frequency's drift in percent
+    from the first half of that window to the second."""
     middle = (start + stop) / 2
     drift = (wave.frequency(t, v, middle, stop, cycles=10) / wave.frequency(t, v, start, middle, cycles=10) - 1) * 100
     return wave.frequency(t, v, start), wave.amplitude(t, v, start), drift
 
 
 def core_run(folder, header, netlist, code):
-    """The core bench's blocks with the tail on from the start, kicked; settled frequency and amplitude,
-    and the bias state over the same window."""
-    text = blocks(header, netlist, code, 0).replace("{title}", f"core at code {code}")
-    names = node_names(netlist)
-    found = kicked(folder, f"core_{code}", text, SETTLED, STOP, " ".join(f"v({names[node]})" for node in bias_nodes()))
-    return found, bias_state(folder, f"core_{code}", SETTLED, STOP, names)
+    """The core bench's run at a code, shared with the core and trim benches: settled frequency,
+    amplitude and drift over the core bench's window, and the bias state over the same window."""
+    corerun.core(code, folder, header, netlist, tmax=CORE_TMAX)
+    columns = wave.load(folder / f"core_{code}.txt", ["v(tp)", "v(tn)"])
+    found = settled_swing(columns["time"], columns["v(tp)"] - columns["v(tn)"], SETTLED, STOP)
+    return found, bias_state(folder, f"core_{code}_bias", SETTLED, STOP, node_names(netlist))
 
 
 def model_run(folder, header, params, code):
