@@ -22,6 +22,9 @@ BIAS_NODES = ("vbn", "xcore.tail", "xcore.mid", "xcore.upper", "xcore.lower", "x
 BIT_NODES = ("xcore.leg{bit}", "xcore.bias{bit}", "xcore.gate{bit}", "xcore.xbank.x{bit}", "xcore.xbank.y{bit}")
 # Runs of the core bench shared by the benches of one signoff run, in the run's own folder.
 STORE = "core_runs"
+# Saving the bias nodes costs a core run about 13% more CPU time, so only the codes that the model
+# bench compares save them, unless a bench asks.
+PROBED = (0, 16, 31)
 
 
 def parallel_runs():
@@ -85,8 +88,13 @@ def simulate(name, text, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
+    # A run made in the signoff run's shared folder is still charged to the bench that made it
+    # (tools/bench_times.py), so SIGNOFF_DIR goes to ngspice as an absolute path.
+    environment = dict(os.environ)
+    if environment.get("SIGNOFF_DIR"):
+        environment["SIGNOFF_DIR"] = str(Path(environment["SIGNOFF_DIR"]).resolve())
     with core_slot(), open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     output = log.read_text(errors="replace")
     if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", output):
         raise RuntimeError(f"ngspice failed in {name}; see {log}")
@@ -154,17 +162,19 @@ def content(path):
     return "\n".join(line for line in Path(path).read_text(errors="replace").split("\n") if not line.lstrip().startswith("*"))
 
 
-def shared(name, text, folder, header, netlist, outputs):
+def shared(name, text, folder, header, netlist, outputs, own=()):
     """Run a deck once for every bench of a signoff run that asks for it.
 
     The run is named by the deck's text with the header and netlist that it includes read in full, so
-    two benches share it only where the circuit, corner, sample and code are the same. The first bench
+    two benches share it only where the circuit, corner, sample and code are the same. Header lines in
+    own are set by the deck itself (the core bench's header carries its code) and are left out. The first bench
     to ask runs it in the signoff run's folder while the others wait; each bench then gets the deck,
     the log and the outputs as hard links in its own folder, and a line in shared_runs.txt says where
     the run was made. A run that failed fails every bench that asks for it."""
     folder = Path(folder)
+    settings = "\n".join(line for line in content(header).split("\n") if line.strip() not in own)
     key = hashlib.sha256("\0".join((text.replace(str(header), "HEADER").replace(str(netlist), "NETLIST"),
-                                      content(header), content(netlist))).encode()).hexdigest()[:24]
+                                      settings, content(netlist))).encode()).hexdigest()[:24]
     store = run_root(folder) / STORE / key
     store.mkdir(parents=True, exist_ok=True)
     with open(store / "lock", "w") as lock:
@@ -203,15 +213,17 @@ def printed(output, names):
     return found
 
 
-def core_deck(code, header, netlist, tmax=None):
-    """The core bench at a code, saving the bias nodes beside its own probes; tmax replaces its step
-    for a recorded check of the step."""
+def core_deck(code, header, netlist, tmax=None, probed=True):
+    """The core bench at a code, with the bias nodes saved beside its own probes where probed; tmax
+    replaces its step for a recorded check of the step."""
     netlist_text = Path(netlist).read_text(errors="replace")
-    names = node_names(netlist_text)
-    probes = " ".join(f"v({names[node]})" for node in bias_nodes())
-    text = body(ROOT / "benches/core.sp").replace(
-        "wrdata core.txt v(tp) v(tn)", f"wrdata core_{code}.txt v(tp) v(tn)\nwrdata core_{code}_bias.txt {probes}")
-    text = flat_probes(text, netlist_text).replace("\n.tran ", f"\n.save {probes}\n.tran ", 1)
+    text = body(ROOT / "benches/core.sp").replace("wrdata core.txt v(tp) v(tn)", f"wrdata core_{code}.txt v(tp) v(tn)")
+    text = flat_probes(text, netlist_text)
+    if probed:
+        names = node_names(netlist_text)
+        probes = " ".join(f"v({names[node]})" for node in bias_nodes())
+        text = text.replace(f"wrdata core_{code}.txt v(tp) v(tn)", f"wrdata core_{code}.txt v(tp) v(tn)\nwrdata core_{code}_bias.txt {probes}")
+        text = text.replace("\n.tran ", f"\n.save {probes}\n.tran ", 1)
     if tmax is not None:
         if "\n.tran 1p {tstop} 0 4p\n" not in text:
             raise ValueError("the core bench's .tran line is not the one whose step a check replaces")
@@ -219,10 +231,12 @@ def core_deck(code, header, netlist, tmax=None):
     return f"* core at code {code}\n.include {header}\n.include {netlist}\n{text}\n.param code={code}\n.end\n"
 
 
-def core(code, folder, header, netlist, extra=(), tmax=None):
+def core(code, folder, header, netlist, extra=(), tmax=None, probed=None):
     """Frequency, amplitude and start-up of the core bench at a code, and any figures in extra that its
-    deck prints. One run serves every bench of a signoff run (shared)."""
+    deck prints. One run serves every bench of a signoff run (shared). The bias nodes are saved at the
+    codes in PROBED, or where probed says so."""
     folder = Path(folder)
-    output = shared(f"core_{code}", core_deck(code, header, netlist, tmax), folder, header, netlist,
-                    (f"core_{code}.txt", f"core_{code}_bias.txt"))
+    probed = code in PROBED if probed is None else probed
+    output = shared(f"core_{code}", core_deck(code, header, netlist, tmax, probed), folder, header, netlist,
+                    (f"core_{code}.txt", f"core_{code}_bias.txt"), own=(f".param code={code}",))
     return figures.core(folder, RELEASE, SETTLED, f"core_{code}.txt") | printed(output, extra)

@@ -417,7 +417,7 @@ def settled_swing(t, v, start, stop):
 def core_run(folder, header, netlist, code):
     """The core bench's run at a code, shared with the core and trim benches: settled frequency,
     amplitude and drift over the core bench's window, and the bias state over the same window."""
-    corerun.core(code, folder, header, netlist, tmax=CORE_TMAX)
+    corerun.core(code, folder, header, netlist, tmax=CORE_TMAX, probed=True)
     columns = wave.load(folder / f"core_{code}.txt", ["v(tp)", "v(tn)"])
     found = settled_swing(columns["time"], columns["v(tp)"] - columns["v(tn)"], SETTLED, STOP)
     return found, bias_state(folder, f"core_{code}_bias", SETTLED, STOP, node_names(netlist))

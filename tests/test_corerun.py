@@ -144,3 +144,23 @@ def test_core_deck_saves_the_bias_nodes_and_takes_a_step_only_when_asked(tmp_pat
     assert "wrdata core_16_bias.txt v(vbn)" in deck and "v(xcore.xbank_x4)" in deck
     assert ".tran 1p {tstop} 0 4p" in deck
     assert ".tran 1p {tstop} 0 2e-12" in corerun.core_deck(16, tmp_path / "header.spice", netlist, 2e-12)
+
+
+def test_the_core_benchs_own_code_line_in_its_header_does_not_part_the_runs(tmp_path, monkeypatch):
+    benches, calls = store_case(tmp_path, monkeypatch)
+    with open(benches[0] / "header.spice", "a") as stream:
+        stream.write(".param code=0\n")
+    for folder in benches:
+        corerun.shared("core_0", deck_of(folder), folder, folder / "header.spice", folder / "cells.spice", (),
+                       own=(".param code=0",))
+    assert len(calls) == 1
+    corerun.shared("core_0", deck_of(benches[0]), benches[0], benches[0] / "header.spice", benches[0] / "cells.spice", ())
+    assert len(calls) == 2
+
+
+def test_core_deck_leaves_the_bias_nodes_out_where_not_probed(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "core_flat.sp").read_text())
+    deck = corerun.core_deck(12, tmp_path / "header.spice", netlist, probed=False)
+    assert "_bias.txt" not in deck and "v(vbn)" not in deck
+    assert "wrdata core_12.txt v(tp) v(tn)" in deck
