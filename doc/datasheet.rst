@@ -87,7 +87,7 @@ Performance
 -----------
 
 Every figure below comes from `signoff run signoff/alyto.toml` (and, for the core's load,
-`signoff run signoff/alyto_core.toml`) in CI on commit 3a7e396, where every row of the
+`signoff run signoff/alyto_core.toml`) in CI on commit 28f0336, where every row of the
 specification passed. Typical is
 the tt corner, worst the worst of tt, slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C)
 and fast_hot (ff, 1.98 V, 85 C), with resistors and MIM high at the slow corners and low at the fast
@@ -134,8 +134,8 @@ one. The source says which netlist made the figure.
      - extracted core, trim bench
    * - model frequency against the core, codes 0, 16, 31
      - at most 0.4%
-     - 0.113%
-     - 0.166% (slow_cold, code 16)
+     - 0.112%
+     - 0.172% (slow_cold, code 16)
      - Verilog-A model and extracted core, model bench
    * - READY after PD falls
      - at most 250 ns
@@ -303,7 +303,8 @@ Frequency against code
 
 The lines are the Verilog-A model's 32-code curve at each corner, the circles the extracted core
 at codes 0, 16 and 31 (model bench) and at the code that the trim picks (trim bench), all from CI.
-Every curve falls monotonically, by 9.8 to 28.5 MHz a code. Both plots are drawn by
+Every curve falls monotonically, by at least 9.8 MHz a code and by at most 28.7 MHz near
+2.44 GHz. Both plots are drawn by
 tools/datasheet_plots.py from the run's folder.
 
 Drawn core

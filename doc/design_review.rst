@@ -390,14 +390,15 @@ bench's recorded runs at each corner. Its findings, R22 to R25, were worked thro
        30 to 60 ns, and the 10 ns driven runs saw the tail legs' gates still high after the drive's
        onset, so the model's swing was 6% above the core's at code 31.
      - medium
-     - The core runs 150 ns and is read over 100 to 150 ns, as in the core bench, and prints its
-       drift between the window's halves (core_drift_pct). The driven runs start from the core
-       run's bias state at the same code and settle for 5 ns. A last round settled 60 ns from the
-       operating point stood here first, and still read the loss 1.2% off at slow_cold.
+     - The model is compared with the core bench's own 150 ns runs, read over 100 to 150 ns, and
+       the bench prints the core's drift between the window's halves (core_drift_pct). The driven
+       runs start from those runs' bias state at the same code and settle for 5 ns. A last round
+       settled 60 ns from the operating point stood here first, and still read the loss 1.2% off
+       at slow_cold.
      - Row model_agreement at slow_cold.
-     - fixed: 0.166% at slow_cold, code 16 (CI at 3a7e396), against 0.348% with the 60 ns round
+     - fixed: 0.172% at slow_cold, code 16 (CI at 28f0336), against 0.348% with the 60 ns round
        and 0.498% with the unsettled windows; the core's drift between the halves of its window is
-       0.009% at slow_cold
+       0.034% at slow_cold
    * - R25
      - A recorded mismatch deck rerun by hand gave another frequency (2.4156 against 2.4390 GHz,
        slow_hot sample 2, code 10), so the three runs of one trim sample might draw different dies.
@@ -469,13 +470,15 @@ go with the calibration mode, and R28 with the drawn bias, buffer and divider.
      - The model bench starts its rounds from the committed typical set's balance, stops them at
        0.1%, and drives one extra code in CI (all seven in `make model-typical`). Its driven runs
        start from the core runs' bias state and settle 5 ns, with no 60 ns round, and it runs at
-       the core bench's 4 ps step. Command benches start further ngspice runs only on free cores.
-       Transient benches run on KLU, and the wake bench at a T/70 step up to 219 ns after each
-       release. Long runs stay recorded make targets.
+       the core bench's 4 ps step. Each 150 ns core run is made once in a signoff run and read by
+       every bench that needs it (31 runs in CI, against 51). Command benches start further
+       ngspice runs only on free cores. Transient benches run on KLU, and the wake bench at a T/70
+       step up to 219 ns after each release. Long runs stay recorded make targets.
      - CI's time and each bench's CPU minutes, sampled from /proc, in CI's log and the README.
-     - partly fixed: 49.4 to 57.7 minutes and 356 to 418 CPU minutes on 8 cores at d4e4320 and
-       3a7e396, against 75.5 and 528 at 16d2210 on one machine and an aim of 45 and about
-       200. The 150 ns core runs, more than half of the CPU time, wait for R26
+     - partly fixed: 46.9 minutes and 296 CPU minutes on 8 cores at 28f0336 beside ../shared,
+       against 57.7 and 418 at 3a7e396 on the same machine, 75.5 and 528 at 16d2210 on one
+       machine, and an aim of 45 and about 200. The 150 ns core runs wait for R26 to shrink, and
+       doc/failures.rst lists the attempts
    * - R31
      - The Leeson estimate misses the tail's low-frequency noise through the pushing, which sets
        the phase noise at 1 MHz (about -83 dBc/Hz at review).

@@ -345,3 +345,33 @@ Sequencer
   fill gaps of three sites or more, and the pd bench counts their leakage with the routed netlist.
 - **The power-down deck took two minutes.** ngspice caps its step at the print step (20 ps). A 0.5 ns
   step brings it to about 20 s.
+
+CI's time
+---------
+
+CI must run in 45 minutes or less on 8 cores and in about 200 CPU minutes, so that a 2-core machine
+finishes inside the 120-minute limit. The attempts below are recorded; the aim is not met yet.
+
+- **Attempt 1: benches on free cores and a warm-started model bench (commit d4e4320).** Command
+  benches started their extra ngspice runs only on free cores, the model bench's driven runs started
+  from the core runs' bias state, and the wake bench stopped where its last window ends. CI took
+  49.4 minutes and 356 CPU minutes with nothing beside the clone, and 57.7 and 418 beside
+  ../shared (commit 3a7e396), against 75.5 and 528 before.
+- **Attempt 2: core runs shared, but not with the core bench (commit 7f6c140).** The core, trim,
+  model and phase-noise benches were to share each 150 ns core run within a signoff run. signoff
+  puts the core bench's code into its header as `.param code=N`, so its runs were named apart from
+  the trim's and the model's, and CI made 43 runs of 150 ns instead of 31. Every run also saved the
+  model's 32 bias nodes, which cost 13% more CPU time a run (243 against 215 s at tt, code 16, two
+  runs on the machine). CI took 62.0 minutes and 411 CPU minutes beside ../shared.
+- **Attempt 3: core runs shared by every bench (commit 28f0336).** The runs leave the header's own
+  code line out of their name, and only codes 0, 16 and 31 save the bias nodes. CI made 31 runs of
+  150 ns and took 46.9 minutes and 296 CPU minutes beside ../shared, with every row's figure as at
+  commit 7f6c140. A core run still takes about 5 CPU minutes in CI against 3.6 with two runs on the
+  machine, since 8 runs at once share the memory bandwidth, so a 2-core machine would need about
+  150 minutes. What remains waits for shorter core windows, which the tail's gates allow only once
+  every leg's gate stays on VBN (R26).
+- **A coarser start-up seed was not taken.** Holding each trrandom value for 200 ps instead of
+  50 ps, at the same noise density near 2.44 GHz (9.35 against 12.5 uA), took 16% of the time
+  points out of a 60 ns slice of the wake bench at tt and moved its time to 90% amplitude by
+  0.06 ns. In the dead bench it added 4% more points, because with the tank quiet the seed's jumps
+  and not its breakpoints set the step. One seed stays in every deck.

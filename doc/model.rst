@@ -81,14 +81,16 @@ model runs 45 ns across the two spirals and is read over its last 20 ns. Both us
 (T/100 at 2.5 GHz), and the same zero-crossing count. Row model_agreement holds the largest error at
 codes 0, 16 and 31 to 0.4% at every corner.
 
-In CI (commit 3a7e396) the largest error at codes 0, 16 and 31 was 0.113% at tt, 0.166% at
-slow_cold, 0.162% at slow_hot and 0.036% at fast_hot, the model reading low at code 31 at every
-corner. The rounds settled in 1 (tt) to 4 (slow_hot) rounds. The model's own transient runs 0.06 to
-0.22% below its describing-function balance, because the pair's current is nearly square and its
-harmonics pull the tank down. The core runs 0.05 to 0.19% below the balance of its driven blocks,
-and 0.02% above it at slow_cold, code 16. With the driven runs settled for 60 ns from the operating
-point instead (commit b2f1568), the errors were 0.122%, 0.349%, 0.150% and 0.084%, and the core
-ran up to 0.13% above that balance.
+In CI (commit 28f0336) the largest error at codes 0, 16 and 31 was 0.112% at tt, 0.172% at
+slow_cold, 0.162% at slow_hot and 0.066% at fast_hot, the model reading low at code 31 at tt,
+slow_cold and slow_hot. The rounds settled in 1 (tt) to 3 (slow_cold, fast_hot) rounds, and the
+core's frequency moved by at most 0.034% between the halves of its window (slow_cold). While the
+model bench ran its own core, kicked from the operating point with the tail on from the start
+(commit 3a7e396), the errors were 0.113%, 0.166%, 0.162% and 0.036%. The model's own transient runs
+0.06 to 0.22% below its describing-function balance, because the pair's current is nearly square
+and its harmonics pull the tank down. The core runs 0.05 to 0.29% below the balance of its driven
+blocks, and 0.02% above it at slow_cold, code 16. With the driven runs settled for 60 ns from the operating
+point instead (commit b2f1568), the errors were 0.122%, 0.349%, 0.150% and 0.084%.
 
 The production trim (measure/trim.py) uses the same equations with one committed parameter set,
 measure/model_typical.json, written by `make model-typical` from the model bench at tt. It fits two

@@ -39,7 +39,7 @@ capacitance then stay nearly flat across the band.
 ## Results
 
 Figures from `signoff run signoff/alyto.toml` and `signoff run signoff/alyto_core.toml` in CI
-(`.ci/run` on a clean clone of commit 3a7e396). The core rows run on the extracted core (Magic's
+(`.ci/run` on a clean clone of commit 28f0336). The core rows run on the extracted core (Magic's
 capacitance extraction of `layout/core.py`, with the bias, buffer, divider and sequencer on their
 schematics); the bank rows run on the bank's schematic. Each row is the worst over the corners tt,
 slow_cold, slow_hot and fast_hot unless the row names fewer. Phase noise is an estimate from .noise
@@ -56,7 +56,7 @@ in Leeson's form, not a periodic noise analysis. doc/datasheet.rst gives the typ
 | buffer loop phase margin | at least 60 degrees | 83.3 degrees | slow_cold | schematic |
 | trim error | at most 20 MHz | 7.4 MHz | slow_cold | extracted core, trim on the model |
 | trim error, 5 mismatch samples | at most 20 MHz | 12.4 MHz | tt, sample 3 | extracted core, trim on the model |
-| model against the core, codes 0, 16, 31 | at most 0.4% | 0.166% | slow_cold, code 16 | Verilog-A model and extracted core |
+| model against the core, codes 0, 16, 31 | at most 0.4% | 0.172% | slow_cold, code 16 | Verilog-A model and extracted core |
 | READY after release | at most 250 ns | 188.5 ns | slow_cold | extracted core, RTL co-simulated |
 | READY after 90% amplitude | at least 0 ns | 152.5 ns | slow_cold | extracted core, RTL co-simulated |
 | divided output at typical, code 12 | 1150 to 1300 MHz | 1220.6 MHz | tt | extracted core, RTL co-simulated |
@@ -96,51 +96,55 @@ and doc/failures.rst the design attempts toward the -113 dBc/Hz that row phase_n
 The trim fits the model's equations (doc/model.rst) to codes 0 and 31 with one committed typical
 parameter set. The crossings, the 1 us settling run and the mismatch runs at slow_hot and slow_cold
 are recorded in `runs/` and summed up in doc/corners.rst; the drawn core is described in
-doc/layout.rst. The model's largest step near 2.44 GHz is 25.2 MHz at tt and 28.7 MHz at
+doc/layout.rst. The model's largest step near 2.44 GHz is 25.4 MHz at tt and 28.7 MHz at
 slow_hot in CI, whose model bench drives code 12 besides codes 0, 16 and 31 (26.7 MHz at tt with
 all seven extra codes in runs/model_typical.txt, a run of the earlier bench whose driven runs
 settled 60 ns from the operating point); every corner's 32-code curve is monotonic.
 
 ## CI's time
 
-`.ci/run` on a clean clone of commit d4e4320 in a folder with nothing beside it, with an empty HOME
-and the 8 cores to itself, took 49.4 minutes and 356 CPU minutes, user plus sys as bash's `time`
-gives them (`make build` 2.4 and 2.6, `make test` 47.0 and 352.9). On commit 3a7e396 beside
-../shared, on the same machine and with the same figures in every row, it took 57.7 minutes and 418
-CPU minutes (`make build` 2.3 and 2.5, `make test` 55.4 and 415.2). Commit d4e4320 changes only the
-dead bench's saved nodes, comments and docs. Before the cut, commit 16d2210 took 75.5 minutes and
-528 CPU minutes on one machine and 53.5 minutes and 367 CPU minutes on another, so machines differ
-by about 1.4 times, and two runs on one machine here by about 15%.
+`.ci/run` on a clean clone of commit 28f0336 beside ../shared, with an empty HOME and the 8 cores to
+itself, took 46.9 minutes and 296 CPU minutes, user plus sys as bash's `time` gives them (`make
+build` 2.4 and 2.6, `make test` 44.5 and 293.7). On the same machine, commit 3a7e396 took 57.7
+minutes and 418 CPU minutes beside ../shared, and commit d4e4320 49.4 minutes and 356 CPU minutes
+with nothing beside the clone. Before the first cut, commit 16d2210 took 75.5 minutes and 528 CPU
+minutes on one machine and 53.5 and 367 on another, so machines differ by about 1.4 times, and two
+runs on one machine here by about 15%.
 
-The table is the one that `make test` printed in the run at d4e4320. tools/bench_times.py samples
+The table is the one that `make test` printed in the run at 28f0336. tools/bench_times.py samples
 /proc while signoff runs and charges each process's CPU time to its bench; "at tt" holds the runs at
-tt without mismatch, which each bench's `minutes` comment in signoff/alyto.toml gives.
+tt without mismatch, which each bench's `minutes` comment in signoff/alyto.toml gives. A run that
+several benches share is charged to the one that made it. Three such runs were charged to no bench
+in this run (core_runs).
 
 | bench | processes | CPU minutes | share | at tt |
 |---|---|---|---|---|
-| trim | 36 | 101.2 | 29.0% | 11.7 |
-| model | 224 | 81.3 | 23.3% | 19.1 |
-| wake | 8 | 76.0 | 21.8% | 19.9 |
-| core | 24 | 47.8 | 13.7% | 11.5 |
-| dead | 4 | 24.1 | 6.9% | 5.7 |
-| lfnoise | 10 | 8.4 | 2.4% | 8.4 |
-| pnoise | 5 | 4.5 | 1.3% | 4.5 |
-| divider, flow, pd, tail, buffer, bank, tank, seq, signoff's extraction of the core and the planted faults | 437 | 5.8 | 1.7% | 1.9 |
-| all | 748 | 349.1 | 100% | 82.7 |
+| wake | 8 | 78.0 | 26.9% | 22.0 |
+| trim | 25 | 70.7 | 24.4% | 4.9 |
+| core | 24 | 48.8 | 16.8% | 12.6 |
+| dead | 4 | 32.1 | 11.1% | 7.9 |
+| model | 206 | 28.9 | 10.0% | 5.5 |
+| core_runs | 3 | 13.7 | 4.7% | 0.0 |
+| lfnoise | 10 | 11.8 | 4.1% | 11.8 |
+| divider, flow, pd, tail, pnoise, bank, buffer, tank, seq, signoff's extraction of the core and the planted faults | 385 | 6.0 | 2.1% | 2.2 |
+| all | 665 | 290.0 | 100% | 66.9 |
 
-A command bench starts its first ngspice run at once, on the core that signoff gave it, and each
-further one only while fewer ngspice runs than cores are going on the machine, so CI keeps about one
-run a core. The model bench takes 19 to 21 CPU minutes at tt, against 47 before the cut (`signoff
-sim` at tt on this machine, with other runs beside it). Its driven runs start from the core runs'
-bias state and need no 60 ns round (doc/model.rst), and its runs use the core bench's 4 ps step. The
-wake bench stops 219 ns after each release, where its figures' windows end, and no longer 248 ns.
+Each run of 150 ns of the extracted core is made once in a signoff run and read by every bench that
+needs it (measure/corerun.py): the core bench's codes 0, 16 and 31 serve the trim's codes 0 and 31,
+the model bench's three compared codes and the phase-noise estimate at code 16. CI now makes 31 such
+runs, against 51 before: 12 for the core bench, the trim's verified code at each corner, and 3 for
+each of the trim's 5 mismatch samples. A command bench starts its first ngspice run at once, on the
+core that signoff gave it, and each further one only while fewer ngspice runs than cores are going
+on the machine. The model bench's driven runs start from the core runs' bias state (doc/model.rst),
+and the wake bench stops 219 ns after each release, where its figures' windows end.
 
-CI is still above the 45 minutes and about 200 CPU minutes that it aims at, and a 2-core machine
-would take about three hours. The 51 runs of 150 ns of the extracted core in the core, trim and
-model benches take more than half of its CPU time (trim 101, core 48 and about 50 of the model
-bench's 81 minutes in the table). Their last 50 ns are read because the tail legs' gates settle on a 20 to
-30 ns time constant at slow_cold after the oscillation starts. With every leg's gate on VBN and the
-legs switched in their drains (R26), those windows should shrink; that has not been simulated yet.
+CI is still above the about 200 CPU minutes that it aims at, and a 2-core machine would need about
+150 minutes, over the 120-minute limit. With 8 runs at once a core run takes about 5 CPU minutes in
+CI against 3.6 alone, because the runs share the machine's memory bandwidth. The 150 ns core runs
+are read over their last 50 ns because the tail legs' gates settle on a 20 to 30 ns time constant
+at slow_cold after the oscillation starts; with every leg's gate on VBN and the legs switched in
+their drains (R26), those windows should shrink, which has not been simulated yet. doc/failures.rst
+("CI's time") lists the attempts.
 
 ## Use
 
