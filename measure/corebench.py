@@ -9,11 +9,19 @@ from pathlib import Path
 from . import corerun, figures
 
 
+def code_of(text):
+    """The code that signoff passes: "16" from a row's list, "16.0" from `signoff sim --at code=16`."""
+    value = float(text)
+    if not value.is_integer() or not 0 <= value <= 31:
+        raise ValueError(f"{text!r} is not a code from 0 to 31")
+    return int(value)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        code = int(os.environ["SIGNOFF_CODE"])
+        code = code_of(os.environ["SIGNOFF_CODE"])
         found = corerun.core(code, folder, header, netlist, ("vmax_dev_v", "idd_ma"))
     except KeyError as error:
         print(f"error: core: {error} is not set", file=sys.stderr)
