@@ -11,13 +11,13 @@ import threading
 from pathlib import Path
 
 from . import figures
+from .model import BITS
 
 ROOT = Path(__file__).resolve().parents[1]
 RELEASE, SETTLED = 10e-9, 100e-9
 # The bias nodes behind high impedance, which the model bench's driven runs start from: VBN, the tail,
 # the legs' gates, the half-supply reference, the on-state level and each bit's bias line, switch gate
-# and switch channels. Every core run saves them, so that one run serves every bench.
-BITS = 5
+# and switch channels. The core runs at the compared codes save them (PROBED).
 BIAS_NODES = ("vbn", "xcore.tail", "xcore.mid", "xcore.upper", "xcore.lower", "xcore.low", "xcore.plow")
 BIT_NODES = ("xcore.leg{bit}", "xcore.bias{bit}", "xcore.gate{bit}", "xcore.xbank.x{bit}", "xcore.xbank.y{bit}")
 # Runs of the core bench shared by the benches of one signoff run, in the run's own folder.
@@ -188,7 +188,7 @@ def shared(name, text, folder, header, netlist, outputs, own=()):
                 status.write_text(f"failed for {folder}: {error}\n")
         made = status.read_text().strip()
     for file in (f"{name}.sp", f"{name}.log", *outputs):
-        if (store / file).exists() and store != folder:
+        if (store / file).exists():
             target = folder / file
             target.unlink(missing_ok=True)
             try:
@@ -217,12 +217,13 @@ def core_deck(code, header, netlist, tmax=None, probed=True):
     """The core bench at a code, with the bias nodes saved beside its own probes where probed; tmax
     replaces its step for a recorded check of the step."""
     netlist_text = Path(netlist).read_text(errors="replace")
-    text = body(ROOT / "benches/core.sp").replace("wrdata core.txt v(tp) v(tn)", f"wrdata core_{code}.txt v(tp) v(tn)")
-    text = flat_probes(text, netlist_text)
+    written = f"wrdata core_{code}.txt v(tp) v(tn)"
     if probed:
         names = node_names(netlist_text)
         probes = " ".join(f"v({names[node]})" for node in bias_nodes())
-        text = text.replace(f"wrdata core_{code}.txt v(tp) v(tn)", f"wrdata core_{code}.txt v(tp) v(tn)\nwrdata core_{code}_bias.txt {probes}")
+        written += f"\nwrdata core_{code}_bias.txt {probes}"
+    text = flat_probes(body(ROOT / "benches/core.sp").replace("wrdata core.txt v(tp) v(tn)", written), netlist_text)
+    if probed:
         text = text.replace("\n.tran ", f"\n.save {probes}\n.tran ", 1)
     if tmax is not None:
         if "\n.tran 1p {tstop} 0 4p\n" not in text:
