@@ -6,7 +6,11 @@ a code-tracking tail drives two six-turn spirals and a 5-bit binary-weighted MIM
 gives rail-to-rail complementary outputs and a divider gives quadrature outputs at half the
 frequency. The macro sleeps below 2 uA. When PD falls, the amplitude settles and READY rises within
 250 ns. A production trim measures codes 0 and 31, fits the macro's Verilog-A model to them and
-picks the code nearest 2.44 GHz.
+picks the code nearest 2.44 GHz. The error after trim holds for a trim made at the temperature and
+supply where the macro then runs. CODE does not follow temperature or supply, so a code picked at
+one condition and held across the operating range moves with them (code 0 at ff: 2.710 GHz at 85 C
+and 1.62 V, 2.753 GHz at -40 C and 1.98 V, extracted core, `make crossings`,
+runs/crossings/core.txt) and can miss 20 MHz.
 
 Pins
 ----
@@ -26,7 +30,7 @@ Pins
      - 20 uA reference current, sunk into the macro at about 0.7 V; opened in power-down
    * - PD
      - in
-     - 1 = power down, asynchronous
+     - 1 = power down, asynchronous; high while VDD comes up
    * - CLK32
      - in
      - 32 MHz clock for the wake-up sequencer, gated inside by PD
@@ -72,10 +76,11 @@ Operating conditions
 Wake-up
 -------
 
-PD high holds the tail, the buffer and the divider off and resets the sequencer. After PD falls
-the tank starts from its noise, the divider is released 8 to 16 ns later, and READY rises on the
-fifth CLK32 edge after a two-flop synchroniser once the divider has given four ACT edges (ACT is the
-oscillation divided by 8). A tank that never starts leaves READY low.
+PD high holds the tail, the buffer and the divider off. PD alone resets the sequencer, so it must be
+high while VDD comes up. Powered up with PD low, READY is undefined and can be high before the tank
+oscillates. After PD falls the tank starts from its noise, the divider is released 8 to 16 ns later,
+and READY rises on the fifth CLK32 edge after a two-flop synchroniser once the divider has given
+four ACT edges (ACT is the oscillation divided by 8). A tank that never starts leaves READY low.
 
 .. image:: datasheet_startup.png
 
@@ -122,12 +127,12 @@ one. The source says which netlist made the figure.
      - 24.6 to 41.7 ns
      - 45.7 ns (slow_cold, code 31)
      - extracted core, core bench
-   * - error after trim
+   * - error after trim, trim made at the corner
      - at most 20 MHz
      - 0.9 MHz (code 12)
      - 7.4 MHz (slow_cold, code 11)
      - extracted core, trim bench
-   * - error after trim, 5 mismatch samples at tt
+   * - error after trim, 5 mismatch samples at tt, trim made at the corner
      - at most 20 MHz
      - 2.1 to 12.4 MHz
      - 12.4 MHz (sample 3)

@@ -418,7 +418,8 @@ loop, the whole macro) was given with the specification and the built design to 
 R26 to R30 are that reader's. R31 came from a second phase-noise method run at review, the impulse
 sensitivity function on the extracted core, and R32 to R36 from one more reader of the plan's
 answer to it. The phase-noise work carries R30 to R35 and R26's circuit change. R27, R29 and R36
-go with the calibration mode, and R28 with the drawn bias, buffer and divider.
+go with the calibration mode, and R28 with the drawn bias, buffer and divider. R37 came from reading
+the datasheet against the sequencer's reset and the crossings record.
 
 .. list-table::
    :header-rows: 1
@@ -532,3 +533,10 @@ go with the calibration mode, and R28 with the drawn bias, buffer and divider.
      - The bypass is a control that the loop closes for each code step and its wait.
      - Code-step runs with the filter at tt and slow_cold.
      - open: calibration mode, once the filter is built
+   * - R37
+     - A code trimmed at one condition and held across temperature and supply can miss 20 MHz; PD
+       low while VDD comes up can give READY before the tank oscillates.
+     - medium
+     - The datasheet and README state both conditions.
+     - runs/crossings/core.txt; the RTL's reset.
+     - documented

@@ -28,7 +28,7 @@ capacitance then stay nearly flat across the band.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for every block |
 | IBIAS | in | 20 uA reference; opened in power-down |
-| PD | in | 1 = power down, asynchronous |
+| PD | in | 1 = power down, asynchronous; high while VDD comes up |
 | CLK32 | in | 32 MHz sequencer clock |
 | CODE0 to CODE4 | in | bank code, static; 0 is the highest frequency |
 | READY | out | high once the amplitude has settled and the tank is seen oscillating |
@@ -54,8 +54,8 @@ in Leeson's form, not a periodic noise analysis. doc/datasheet.rst gives the typ
 | band bottom, code 31 | at most 2.30 GHz | 2.179 GHz | fast_hot | extracted core |
 | start-up to 90% amplitude | at most 250 ns | 45.7 ns | slow_cold, code 31 | extracted core |
 | buffer loop phase margin | at least 60 degrees | 83.3 degrees | slow_cold | schematic |
-| trim error | at most 20 MHz | 7.4 MHz | slow_cold | extracted core, trim on the model |
-| trim error, 5 mismatch samples | at most 20 MHz | 12.4 MHz | tt, sample 3 | extracted core, trim on the model |
+| trim error, trim made at the corner | at most 20 MHz | 7.4 MHz | slow_cold | extracted core, trim on the model |
+| trim error, 5 mismatch samples, trim made at the corner | at most 20 MHz | 12.4 MHz | tt, sample 3 | extracted core, trim on the model |
 | model against the core, codes 0, 16, 31 | at most 0.4% | 0.172% | slow_cold, code 16 | Verilog-A model and extracted core |
 | READY after release | at most 250 ns | 188.5 ns | slow_cold | extracted core, RTL co-simulated |
 | READY after 90% amplitude | at least 0 ns | 152.5 ns | slow_cold | extracted core, RTL co-simulated |
