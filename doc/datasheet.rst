@@ -7,9 +7,9 @@ gives rail-to-rail complementary outputs and a divider gives quadrature outputs 
 frequency. The macro sleeps below 2 uA. When PD falls, the amplitude settles and READY rises within
 250 ns. A production trim measures codes 0 and 31, fits the macro's Verilog-A model to them and
 picks the code nearest 2.44 GHz. The error after trim holds for a trim made at the temperature and
-supply where the macro then runs. CODE does not follow temperature or supply, so a code picked at
-one condition and held across the operating range moves with them (code 0 at ff: 2.710 GHz at 85 C
-and 1.62 V, 2.753 GHz at -40 C and 1.98 V, extracted core, `make crossings`,
+supply where the macro then runs. CODE does not follow temperature or supply, so the frequency of a
+code picked at one condition and held across the operating range moves with them (code 0 at ff:
+2.710 GHz at 85 C and 1.62 V, 2.753 GHz at -40 C and 1.98 V, extracted core, `make crossings`,
 runs/crossings/core.txt) and can miss 20 MHz.
 
 Pins
