@@ -419,7 +419,8 @@ R26 to R30 are that reader's. R31 came from a second phase-noise method run at r
 sensitivity function on the extracted core, and R32 to R36 from one more reader of the plan's
 answer to it. The phase-noise work carries R30 to R35 and R26's circuit change. R27, R29 and R36
 go with the calibration mode, and R28 with the drawn bias, buffer and divider. R37 came from reading
-the datasheet against the sequencer's reset and the crossings record.
+the datasheet against the sequencer's reset and the crossings record, and R38 from a run of a
+KLayout deck with the implant rules on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -540,3 +541,11 @@ the datasheet against the sequencer's reset and the crossings record.
      - The datasheet and README state both conditions.
      - runs/crossings/core.txt; the RTL's reset.
      - documented
+   * - R38
+     - The VSS rail tap of the bit cells and the bias block ran to the cell's edge with its psdm,
+       so at the four ends of the two rows of cells psdm enclosed the tap by 0.025 um against the
+       0.125 um of psd.5a, a rule that neither sign-off DRC runs.
+     - high
+     - The rail tap's psdm reaches 0.125 um past the tap on every side.
+     - tests/test_layout_implants.py, on the built core and on a copy with the old drawing.
+     - fixed

@@ -80,6 +80,13 @@ Layout
   area on gate and stack pads, nwell spacing between abutting bit cells (nwell now runs the cell's
   width), LU.2 at the pair's centre (ties along its long sides), poly.9 between a resistor and a
   tap, and met4 spacing between the MID and LOW jogs.
+- **psd.5a at the ends of the VSS rail tap.** The bit cells' and the bias block's substrate tie
+  runs to the cell's edge so that it joins the next cell's, and its psdm stopped at the same
+  edge. At the four ends of the two rows of cells the tap was enclosed by 0.025 um of psdm
+  against 0.125 um. Neither Magic nor the kit's KLayout deck runs this rule, so the sign-off DRC
+  passed. The psdm now reaches 0.125 um past the tap on every side; the extracted netlist is the
+  same to the byte. tests/test_layout_implants.py measures the implants' enclosure of diffusion
+  and tap on the built core, and finds the four ends on a copy with the old drawing.
 
 Benches
 -------

@@ -6,7 +6,9 @@ bias level and the MIM bank) is drawn by `layout/core.py` with klayout.db and wr
 `build/gds/alyto_core.gds` by `make`. The devices are drawn from the kit's layer map and rules,
 after the geometry of the kit's own Magic generators. Every device is checked by Magic's and
 KLayout's DRC and matched by netgen in `signoff/alyto_core.toml`, and every locked core row
-simulates Magic's C-only extraction of this drawing.
+simulates Magic's C-only extraction of this drawing. Neither DRC runs the implants' enclosure of
+diffusion and tap (0.125 um, psd.5a for psdm); `tests/test_layout_implants.py` measures it on the
+built core.
 
 .. image:: core_layout.png
    :width: 60%

@@ -268,11 +268,16 @@ def island(cell, kind, y0, width, length, gates, nets):
 
 
 def rail_tap(cell, x1, x2):
-    """Substrate tie under the VSS rail, running on into the next cell's with its contacts kept in."""
+    """Substrate tie under the VSS rail, running on into the next cell's with its contacts kept in.
+
+    The psdm reaches 0.125 um past the tap on every side, past the cell's edge too, so that
+    the tap at the end of a row of cells keeps its enclosure (psd.5a).
+    """
     y1, y2 = BIT_RAILS["VSS"] - 0.21, BIT_RAILS["VSS"] + 0.21
+    enclosure = tech.IMPLANT_DIFF_ENCLOSURE
     mos.tap(cell, "p", x1 + 0.1, y1, x2 - 0.1, y2)
     rect(cell, "tap", x1, y1, x2, y2)
-    rect(cell, "psdm", x1, y1 - tech.IMPLANT_DIFF_ENCLOSURE, x2, y2 + tech.IMPLANT_DIFF_ENCLOSURE)
+    rect(cell, "psdm", x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
 
 
 def poly_line(cell, x, length, y1, y2):

@@ -80,8 +80,10 @@ in Leeson's form, not a periodic noise analysis. doc/datasheet.rst gives the typ
 
 `signoff/alyto_core.toml` passes Magic's and KLayout's DRC and netgen's LVS of the drawn core (174
 devices, 10 ports); its planted fault, the pair drawn at its old width, is caught by row
-tank_load. The planted faults of signoff/alyto.toml are caught by their rows: the bank's bias lines
-shorted (bank_shunt), the bias diode drawn at 0.15 um (tail_finger, which holds the model's tail
+tank_load. Neither DRC runs the implants' enclosure of diffusion and tap (0.125 um, psd.5a for
+psdm): tests/test_layout_implants.py measures it on the built core and finds none short. The
+planted faults of signoff/alyto.toml are caught by their rows: the bank's bias lines shorted
+(bank_shunt), the bias diode drawn at 0.15 um (tail_finger, which holds the model's tail
 parameter) and the sequencer's flag set on the first ACT edge (logic_bench). `signoff/pending`
 holds two items: the drawn bank's shunt resistance (about 17 kohm a side extracted, against the
 25 kohm that the own row holds on the schematic bank) and row phase_noise_lf.
