@@ -140,13 +140,17 @@ core that signoff gave it, and each further one only while fewer ngspice runs th
 on the machine. The model bench's driven runs start from the core runs' bias state (doc/model.rst),
 and the wake bench stops 219 ns after each release, where its figures' windows end.
 
-CI is still above the about 200 CPU minutes that it aims at, and a 2-core machine would need about
-150 minutes, over the 120-minute limit. With 8 runs at once a core run takes about 5 CPU minutes in
-CI against 3.6 alone, because the runs share the machine's memory bandwidth. The 150 ns core runs
-are read over their last 50 ns because the tail legs' gates settle on a 20 to 30 ns time constant
-at slow_cold after the oscillation starts; with every leg's gate on VBN and the legs switched in
-their drains (R26), those windows should shrink, which has not been simulated yet. doc/failures.rst
-("CI's time") lists the attempts.
+A clean clone of commit 6278456 beside ../shared took 26.3 minutes and 160 CPU minutes on another
+8-core machine (`make test` 24.8 and 158.3), whose benches took about half the CPU minutes of the
+machine that ran clones of ff0b859 and 4a0a75b in 74.4 and 59.7 minutes, 465 and 390.5 CPU minutes
+(wake 42.4 against 87.4 CPU minutes). On the slower machines CI is still above the about 200 CPU
+minutes that it aims at, and a 2-core machine would need 150 to 195 minutes, over the 120-minute
+limit. With 8 runs at once a core run takes about 5 CPU minutes in CI against 3.6 alone, because the
+runs share the machine's memory bandwidth. The 150 ns core runs are read over their last 50 ns
+because the tail legs' gates settle on a 20 to 30 ns time constant at slow_cold after the
+oscillation starts; with every leg's gate on VBN and the legs switched in their drains (R26), those
+windows should shrink, which has not been simulated yet. doc/failures.rst ("CI's time") lists the
+attempts.
 
 ## Use
 
