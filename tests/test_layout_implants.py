@@ -12,9 +12,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from layout.tech import LAYERS
+
 ROOT = Path(__file__).resolve().parents[1]
 ENCLOSURE = 0.125  # um, psd.5a
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
 FLUSH = ROOT / "tests/cases/rail_tap_psdm_flush.patch"
 
 
